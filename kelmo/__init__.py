@@ -1,0 +1,1 @@
+"""kelmo: equation-driven sizing of compensated CMOS amplifiers on SKY130."""
