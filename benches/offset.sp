@@ -1,0 +1,15 @@
+* OTA input offset, unity-gain follower at VCM
+.param vcm=0.3 ibias=10u
+
+vdd vdd 0 {vdd}
+vin inp 0 {vcm}
+vpd pd 0 0
+ib ibias 0 {ibias}
+xdut vdd 0 inp out out ibias pd ota
+cl out 0 2p
+
+.control
+op
+let vos_mv = (v(out) - v(inp))*1e3
+print vos_mv
+.endc

@@ -1,0 +1,16 @@
+* OTA supply current, unity-gain follower at VCM
+.param vcm=0.3 ibias=10u
+
+vdd vdd 0 {vdd}
+vin inp 0 {vcm}
+vpd pd 0 0
+ib ibias 0 {ibias}
+xdut vdd 0 inp out out ibias pd ota
+cl out 0 2p
+
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let out_v = v(out)
+print idd_ua out_v
+.endc

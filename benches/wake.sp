@@ -1,0 +1,42 @@
+* OTA wake-up from power-down, unity-gain followers starting at vss and at vdd
+.param vcm=0.3 ibias=10u
+.param twake=1u tstop=6u
+.model hold sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
+
+vdd vdd 0 {vdd}
+vin inp 0 {vcm}
+vpd pd 0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
+* The bias generator sleeps with the OTA, so its current starts with the wake
+ib ibias_low 0 pwl(0 0 {twake} 0 {twake+1n} {ibias})
+ib2 ibias_high 0 pwl(0 0 {twake} 0 {twake+1n} {ibias})
+
+* Follower held at vss until the wake
+xlow vdd 0 inp out_low out_low ibias_low pd ota
+cl_low out_low 0 2p
+s_low out_low 0 pd 0 hold
+
+* Follower held at vdd until the wake
+xhigh vdd 0 inp out_high out_high ibias_high pd ota
+cl_high out_high 0 2p
+s_high out_high vdd pd 0 hold
+
+.control
+tran 1n 6u 0 2n
+meas tran final_low avg v(out_low) from=5.5u to=6u
+meas tran final_high avg v(out_high) from=5.5u to=6u
+
+* Take the last time outside a 1% band of the final value. An output that
+* never reaches the follower's level, or never settles, reads the whole run.
+let length_us = (6u - 1u)*1e6
+let away_low = abs(v(out_low) - final_low) gt 0.01*abs(final_low)
+let away_high = abs(v(out_high) - final_high) gt 0.01*abs(final_high)
+let settle_low_us = (vecmax(away_low*time) - 1u)*1e6
+let settle_high_us = (vecmax(away_high*time) - 1u)*1e6
+if abs(final_low - mean(v(inp))) gt 0.1
+  let settle_low_us = length_us
+end
+if abs(final_high - mean(v(inp))) gt 0.1
+  let settle_high_us = length_us
+end
+print settle_low_us settle_high_us
+.endc
