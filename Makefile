@@ -1,0 +1,32 @@
+# kelmo
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DESIGN = cells/ota/design.toml
+
+.PHONY: all deps netlist layout signoff test clean
+
+all: deps netlist layout signoff
+
+# Install what is missing
+deps:
+	@$(PYTHON) -c "import kelmo.cli, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	@for tool in ngspice magic netgen klayout signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# Write the netlist and the layout parameters
+netlist: deps
+	$(PYTHON) -m kelmo.cli emit $(DESIGN) --netlist cells/ota/ota.spice --layout-parameters build/ota/design.tcl
+
+layout: netlist
+	magic -dnull -noconsole -rcfile $(MAGICRC) cells/ota/ota.tcl < /dev/null
+
+signoff: netlist layout
+	signoff run signoff/ota.toml
+
+test: deps
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,73 @@
+# kelmo
+
+kelmo sizes compensated CMOS amplifiers on SKY130 with the equation-driven method of the thesis "Design of Op-Amp for Analog to Digital Converters" (Roorkee, 2007), and proves each sizing on a block that is drawn, extracted and signed off. The first block is a two-stage Miller OTA with power-down, made for the integrators of a switched-capacitor delta-sigma modulator that sleeps between conversions.
+
+This release holds the OTA's first cut. Its sizes were picked by hand from the plan's budget, and kelmo's own sizing will replace them. The design point in `cells/ota/design.toml` is the one file that holds the sizes. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from it, and the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators.
+
+## Set-up
+
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLayout, Python 3.11 and the sign-off tool `signoff`. Two commands do all the rest on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the Python packages that are missing, writes the netlist and the layout parameters, draws the layout into `build/ota/` and runs the sign-off |
+| `make test` | installs the Python packages that are missing and runs the tests |
+
+`.ci/run` does the same from a clean clone and prints the open items at the end.
+
+## The OTA
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.8 V |
+| vss | supply | 0 V |
+| inp | input | non-inverting input |
+| inn | input | inverting input |
+| out | output | output, 2 pF load |
+| ibias | input | bias current, 10 uA drawn out of the pin toward vss |
+| pd | input | power-down, active high, 1.8 V logic |
+
+The input pair M1 and M2 is a pfet_01v8 pair in its own n-well, which is tied to the tail. The well tie lowers the pair's source-gate voltage by about 60 mV at ss and -40 C, which the input common mode of 0.3 V needs. M3 and M4 are the NMOS mirror load, M6 the NMOS second stage and M7 its PMOS current source. M5 and M7 mirror the diode M8 that takes the bias current. Cc (cap_mim_m3_1) and Rc (res_xhigh_po) run in series from the gate of M6 to the output, with Rc equal to 1/gm6 at tt and 27 C.
+
+With `pd` high, a PMOS switch pulls the bias node to vdd and an NMOS switch pulls the gate of M6 to vss. The output then floats, which keeps the charge of an integrating capacitor. An inverter inside the cell makes the complement of `pd`. The testbenches turn the bias current off while `pd` is high, since the bias generator sleeps with the OTA.
+
+| Device | Kind | Finger W x L (um) | Fingers |
+|---|---|---|---|
+| M1, M2 | pfet_01v8 | 5 x 0.5 | 8 each |
+| M3, M4 | nfet_01v8 | 5 x 2 | 1 each |
+| M5 | pfet_01v8 | 5 x 1 | 5 |
+| M6 | nfet_01v8 | 6 x 0.5 | 4 |
+| M7 | pfet_01v8 | 5 x 1 | 12 |
+| M8 | pfet_01v8 | 5 x 1 | 2 |
+| power-down switches and inverter | pfet_01v8, nfet_01v8 | 1 x 0.5 (inverter NMOS 0.5 x 0.5) | 1 |
+| Rc | res_xhigh_po | 5.73 x 2.9 | |
+| Cc | cap_mim_m3_1 | 24.5 x 24.5 | |
+
+The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+
+## Sign-off
+
+`signoff` is a tool this project needs, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of open items, which CI prints.
+
+`signoff run signoff/ota.toml` runs the kit's DRC, LVS and extraction on the layout, and then every bench on the extracted netlist at the nine locked corners and at one corner of the project's own, ss at -40 C and 1.62 V, where the input pair has the least headroom. The limits are locked in `signoff/ota.limits.toml`. To run one bench on the schematic while you design, use `signoff sim signoff/ota.toml loop --schematic`.
+
+## Testbenches
+
+The benches are plain ngspice decks in `benches/`. Each prints `name = number` lines with the figure names of the locked limits. Every bench that closes a loop around the OTA holds its inputs at VCM = 0.3 V, so M6 works at VDS = 0.3 V as it does in the integrator.
+
+| Bench | Prints | Circuit |
+|---|---|---|
+| op | idd_ua | follower at VCM |
+| loop | gain_db, ugb_mhz, pm_deg | follower with a double-injection probe between the output and the inverting input |
+| slew | sr_rise_vus, sr_fall_vus | capacitive inverting stage (1 pF in, 1 pF feedback), 20% to 80% of a 1 V step from 0.4 V to 1.4 V |
+| wake | settle_low_us, settle_high_us | two followers held at vss and at vdd until `pd` falls at 1 us, 1% band of the final value |
+| offset | vos_mv | follower at VCM, 40 mismatch samples |
+| cmrr | cmrr_db | follower with one 1 kHz source on both inputs, so the output reads Acm/Ad |
+| psrr | psrr_db | follower with 1 kHz on vdd |
+| pd | idd_na | `pd` high, bias source off |
+
+The loop bench combines a series-voltage and a shunt-current injection (Middlebrook's double injection), which keeps the real loading of the follower. It unwraps the phase from 10 Hz and prints the margin signed, so an unstable loop reads a negative margin and fails. The wake bench prints the whole simulated length when the output never settles or never reaches the follower's level, which fails the row.
+
+## Tests
+
+`make test` runs pytest. The tests read the design point, including a file with a size missing and a garbled file, both of which must fail, and compare the written netlist with the design point. They run the loop bench on a behavioural two-stage OTA whose margins are known from its closed-form loop gain, -4.97 and +59.99 degrees, and the bench must read each within 1 degree.
