@@ -1,0 +1,684 @@
+# OTA layout
+
+# read the design point
+set parameters build/ota/design.tcl
+if {![file exists $parameters]} {
+    puts stderr "ota.tcl: $parameters is missing, run kelmo emit first"
+    quit -noprompt
+}
+source $parameters
+set output build/ota
+file mkdir $output
+puts "ota.tcl: drawing $dp(cell) from $parameters"
+
+# set up the edit cell
+snap internal
+drc off
+cellname create $dp(cell)
+load $dp(cell)
+box values 0 0 0 0
+
+# Grid and units
+
+proc snapped {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return [format %.3fum [snapped $value]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vias
+
+# Metal1 must pass a via on two opposite sides by the via's full width, which a 0.23 um strip
+# or gate pad does not, so widen it along the way the metal1 runs.
+proc via1 {x y {run vertical}} {
+    square via1 $x $y 0.13
+    if {$run eq "vertical"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square m3 $x $y 0.2
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square m3 $x $y 0.21
+    square m4 $x $y 0.21
+}
+
+# Labels
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make
+}
+
+# Generated cells
+
+# Reuse one generated cell for every equal parameter set, since each call would redraw it.
+array set made {}
+proc generated {device args} {
+    global made
+    set key [list $device {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::$device {*}$args]
+    }
+    return $made($key)
+}
+
+proc place {cell x y} {
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# Tracks and columns
+
+# Each track is an metal2 bar kept as {y x0 x1} and painted last, so that columns can stretch it.
+array set track {}
+proc track_add {key y x} {
+    global track
+    if {[info exists track($key)]} {
+        lassign $track($key) y0 x0 x1
+        set track($key) [list $y0 [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set track($key) [list $y $x $x]
+    }
+}
+
+proc track_y {key} {
+    global track
+    return [lindex $track($key) 0]
+}
+
+proc paint_tracks {} {
+    global track
+    foreach key [array names track] {
+        lassign $track($key) y x0 x1
+        rect m2 [expr {$x0 - 0.3}] [expr {$y - 0.15}] [expr {$x1 + 0.3}] [expr {$y + 0.15}]
+    }
+}
+
+# Columns are metal3 verticals, and none may come within 0.8 um of another.
+set columns {}
+proc claim_x {wanted} {
+    global columns
+    for {set step 0} {$step < 400} {incr step} {
+        foreach sign {1 -1} {
+            set x [snapped [expr {$wanted + $sign * $step * 0.05}]]
+            set free 1
+            foreach used $columns {
+                if {abs($used - $x) < 0.8} {set free 0; break}
+            }
+            if {$free} {
+                lappend columns $x
+                return $x
+            }
+        }
+    }
+    error "no free column near $wanted"
+}
+
+proc column {wanted keys} {
+    set x [claim_x $wanted]
+    set ys {}
+    foreach key $keys {
+        track_add $key [track_y $key] $x
+        lappend ys [track_y $key]
+        via2 $x [track_y $key]
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}]
+    return $x
+}
+
+# Finger orders
+
+# Pairs of fingers share a drain and pairs meet at the source, so an odd finger can only sit at a row end.
+proc interleave {counts} {
+    set middle {}
+    set ends {}
+    foreach {device count} [lsort -stride 2 -index 1 -integer $counts] {
+        if {$count % 2} {lappend ends $device}
+        for {set k 0} {$k < $count / 2} {incr k} {
+            if {$k % 2 == 0} {
+                set middle [concat [list $device $device] $middle]
+            } else {
+                lappend middle $device $device
+            }
+        }
+    }
+    if {[llength $ends] > 2} {
+        error "only two devices of [dict keys $counts] may have an odd finger count"
+    }
+    return [concat [lrange $ends 0 0] $middle [lrange $ends 1 1]]
+}
+
+proc centroid_rows {fingers} {
+    set upper {}
+    set lower {}
+    for {set i 0} {$i < $fingers} {incr i} {
+        if {(($i + 1) / 2) % 2 == 0} {
+            lappend upper a
+            lappend lower b
+        } else {
+            lappend upper b
+            lappend lower a
+        }
+    }
+    return [list $upper $lower]
+}
+
+# Strip nets
+
+# Give every diffusion strip its net. Sources and drains alternate, and each dummy takes the net of its inner strip.
+proc plan_strips {order devices source} {
+    set n [llength $order]
+    set first 0
+    while {[lindex $order $first] eq "dummy"} {incr first}
+    set last [expr {$n - 1}]
+    while {[lindex $order $last] eq "dummy"} {incr last -1}
+    set best {}
+    set best_score -1
+    foreach parity {0 1} {
+        set strips [lrepeat [expr {$n + 1}] {}]
+        set valid 1
+        for {set i $first} {$i <= $last} {incr i} {
+            set drain [dict get $devices [lindex $order $i] drain]
+            if {($i - $first) % 2 == $parity} {
+                set at_source $i
+                set at_drain [expr {$i + 1}]
+            } else {
+                set at_source [expr {$i + 1}]
+                set at_drain $i
+            }
+            foreach {k net} [list $at_source $source $at_drain $drain] {
+                if {[lindex $strips $k] ne {} && [lindex $strips $k] ne $net} {set valid 0}
+                lset strips $k $net
+            }
+        }
+        set score [expr {([lindex $strips $first] eq $source) + ([lindex $strips [expr {$last + 1}]] eq $source)}]
+        if {$valid && $score > $best_score} {
+            set best $strips
+            set best_score $score
+        }
+    }
+    if {$best eq {}} {error "no strip plan for $order"}
+    set gates {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i < $first} {
+            lset best $i [lindex $best $first]
+            lappend gates [lindex $best $first]
+        } elseif {$i > $last} {
+            lset best [expr {$i + 1}] [lindex $best [expr {$last + 1}]]
+            lappend gates [lindex $best [expr {$last + 1}]]
+        } else {
+            lappend gates [dict get $devices [lindex $order $i] gate]
+        }
+    }
+    return [list $best $gates]
+}
+
+# Rows
+
+proc row_get {row key} {
+    global rows
+    return [dict get $rows($row) $key]
+}
+
+proc pitch {row} {
+    return [expr {[row_get $row l] + 0.29}]
+}
+
+proc strip_x {row k} {
+    return [expr {[row_get $row cx] + ($k - [row_get $row nf] / 2.0) * [pitch $row]}]
+}
+
+proc finger_x {row i} {
+    return [expr {[row_get $row cx] + ($i - ([row_get $row nf] - 1) / 2.0) * [pitch $row]}]
+}
+
+proc pad_offset {kind} {
+    return [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+}
+
+proc pad_y {row side} {
+    set offset [expr {[row_get $row w] / 2.0 + [pad_offset [row_get $row kind]]}]
+    return [expr {[row_get $row cy] + ($side eq "top" ? $offset : -$offset)}]
+}
+
+proc half_width {kind w l nf} {
+    return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
+}
+
+# Height of a row above and below its diffusion centre, with or without gate pads.
+proc reach {kind w pads} {
+    return [expr {$w / 2.0 + ($pads ? [pad_offset $kind] + 0.165 : 0.13)}]
+}
+
+# Define a row of fingers. Options are top and bottom pads, the side of each gate net, the
+# dummy side, the y of a ring that the sources run down to, and the order of the tracks.
+proc row {name kind w l cx cy order devices source args} {
+    global rows
+    set options [dict merge {top 1 bottom 0 sides {} dummy_side top ring {} tracks {}} $args]
+    if {[llength $order] > 1 && $l < 0.26} {
+        error "$name: fingers shorter than 0.26 um get alternating gate contacts, draw them one by one"
+    }
+    lassign [plan_strips $order $devices $source] strips gates
+    set rows($name) [dict merge $options [dict create kind $kind w $w l $l cx $cx cy $cy \
+        nf [llength $order] order $order strips $strips gates $gates source $source]]
+}
+
+proc draw_row {name} {
+    set kind [row_get $name kind]
+    set w [row_get $name w]
+    set l [row_get $name l]
+    set nf [row_get $name nf]
+    set cx [row_get $name cx]
+    set cy [row_get $name cy]
+    set top [row_get $name top]
+    set bottom [row_get $name bottom]
+    set strips [row_get $name strips]
+    set gates [row_get $name gates]
+    set order [row_get $name order]
+    set source [row_get $name source]
+    set ring [row_get $name ring]
+
+    # place the generated device
+    set cell [generated sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
+    set lift [expr {([reach $kind $w $top] - [reach $kind $w $bottom]) / 2.0}]
+    place $cell $cx [expr {$cy + $lift}]
+
+    # connect the gates to their tracks
+    set half_pad [expr {(max($l - 0.16, 0.17) + 0.12) / 2.0}]
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [finger_x $name $i]
+        if {[lindex $order $i] eq "dummy"} {
+            set side [row_get $name dummy_side]
+            set y [pad_y $name $side]
+            set outer [expr {$i == 0 ? 0 : $nf}]
+            set xs [strip_x $name $outer]
+            set edge [expr {$cy + ($side eq "top" ? $w / 2.0 : -$w / 2.0)}]
+            rect m1 [expr {$xs - 0.115}] $edge [expr {$xs + 0.115}] [expr {$y + ($side eq "top" ? 0.115 : -0.115)}]
+            rect m1 $xs [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+            continue
+        }
+        set net [lindex $gates $i]
+        set side [dict get [row_get $name sides] $net]
+        set y [pad_y $name $side]
+        via1 $x $y horizontal
+        track_add [list $name $side] $y $x
+    }
+
+    # run the sources down to the ring
+    if {$ring ne {}} {
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {[lindex $strips $k] ne $source} continue
+            set x [strip_x $name $k]
+            rect m1 [expr {$x - 0.115}] $ring [expr {$x + 0.115}] [expr {$cy - $w / 2.0 + 0.1}]
+        }
+    }
+
+    # set the drain and source tracks over the diffusion
+    set nets [row_get $name tracks]
+    foreach net [lsort -unique $strips] {
+        if {$net eq $source && $ring ne {}} continue
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set count [llength $nets]
+    set span [expr {$w - 0.4}]
+    if {$count > 1} {
+        set step [expr {min($span / ($count - 1), 1.0)}]
+        if {$step < 0.45} {error "$name: $w um is too narrow for $count tracks"}
+    } else {
+        set step 0
+    }
+    set first [expr {$cy - $step * ($count - 1) / 2.0}]
+    foreach net $nets {
+        set y [expr {$first + [lsearch $nets $net] * $step}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {[lindex $strips $k] ne $net} continue
+            via1 [strip_x $name $k] $y
+            track_add [list $name $net] $y [strip_x $name $k]
+        }
+    }
+}
+
+# Net of a track of a row, by gate side or by diffusion net.
+proc strips_of {name net} {
+    set xs {}
+    set strips [row_get $name strips]
+    for {set k 0} {$k < [llength $strips]} {incr k} {
+        if {[lindex $strips $k] eq $net} {lappend xs [strip_x $name $k]}
+    }
+    return $xs
+}
+
+proc mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Rings
+
+# Draw a tap ring with the kit's guard ring routine, with metal1 over its whole length.
+proc ring {x0 y0 x1 y1 type} {
+    if {$type eq "n"} {
+        set tap [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
+    } else {
+        set tap [dict create plus_diff_type psd plus_contact_type psc sub_type psub]
+    }
+    set width [snapped [expr {$x1 - $x0}]]
+    set height [snapped [expr {$y1 - $y0}]]
+
+    # Shorten the contact rows so that those of two sides stay apart at the corners.
+    set across [expr {int(100 * ($width - 0.97) / ($width - 0.17))}]
+    set along [expr {int(100 * ($height - 0.97) / ($height - 0.17))}]
+    set options [dict merge $sky130::ruleset $tap [list viagb $across viagt $across viagl $along viagr $along]]
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    box values [um $cx] [um $cy] [um $cx] [um $cy]
+    sky130::guard_ring $width $height $options
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y0 + 0.115}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$y1 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+    rect m1 [expr {$x0 - 0.115}] [expr {$y0 - 0.115}] [expr {$x0 + 0.115}] [expr {$y1 + 0.115}]
+    rect m1 [expr {$x1 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
+}
+
+# Sizes
+
+proc size {device} {
+    global dp
+    return [list $dp($device.w) $dp($device.l) $dp($device.fingers)]
+}
+
+foreach device {m1 m2 m3 m4 m5 m6 m7 m8 sw_bias sw_gate inv_p inv_n} {
+    lassign [size $device] w l fingers
+    if {$w < 0.42 || $l < 0.15 || $fingers < 1} {error "$device: w $w, l $l and $fingers fingers cannot be drawn"}
+}
+foreach {one other} {m1 m2 m3 m4 m5 m7 m5 m8} {
+    lassign [size $one] w1 l1
+    lassign [size $other] w2 l2
+    if {$w1 != $w2 || $l1 != $l2} {error "$one and $other share one row and need the same finger w and l"}
+}
+if {$dp(m1.fingers) != $dp(m2.fingers)} {error "the input pair needs equal finger counts"}
+
+# Spacing from a device to the centre line of its ring, and between blocks.
+set clear 0.7
+set well_gap 2.4
+set line_pitch 0.8
+
+# NMOS block
+
+puts "ota.tcl: placing the NMOS row"
+set n_ring_bottom 0.0
+set base [expr {$n_ring_bottom + 0.085 + 0.45 + 0.13}]
+set x [expr {$clear}]
+set n_rows {}
+
+proc slot {x kind w l nf columns} {
+    set half [half_width $kind $w $l $nf]
+    set width [expr {max(2 * $half, $columns * 0.8 + 0.4)}]
+    return [list [expr {$x + $width / 2.0}] [expr {$x + $width + 1.0}]]
+}
+
+lassign [size m3] w l
+set order [concat dummy [interleave [list m3 $dp(m3.fingers) m4 $dp(m4.fingers)]] dummy]
+lassign [slot $x nfet $w $l [llength $order] 2] cx x
+row mirror_load nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
+    {m3 {gate mir drain mir} m4 {gate mir drain n1} dummy {gate {} drain {}}} vss \
+    sides {mir top} ring $n_ring_bottom
+lappend n_rows mirror_load
+
+lassign [size m6] w l fingers
+set order [concat dummy [interleave [list m6 $fingers]] dummy]
+lassign [slot $x nfet $w $l [llength $order] 2] cx x
+row second_stage nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
+    {m6 {gate n1 drain out} dummy {gate {} drain {}}} vss sides {n1 top} ring $n_ring_bottom
+lappend n_rows second_stage
+
+foreach {name device drain} {gate_switch sw_gate n1 inverter_n inv_n pdb} {
+    lassign [size $device] w l fingers
+    set order [lrepeat $fingers $device]
+    lassign [slot $x nfet $w $l $fingers 2] cx x
+    row $name nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
+        [list $device [list gate pd drain $drain]] vss sides {pd top} ring $n_ring_bottom
+    lappend n_rows $name
+}
+
+# place the compensation resistor beside the NMOS devices
+set rc_model sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $dp(rc.w)]]
+set rc_body [expr {$dp(rc.l) - 0.16}]
+set rc_end 1.985
+set rc_half_height [expr {$rc_body / 2.0 + $rc_end + 0.175}]
+set rc_x [expr {$x + 0.2 + $dp(rc.w) / 2.0}]
+set rc_y [expr {$n_ring_bottom + 1.0 + $rc_half_height}]
+set x [expr {$rc_x + $dp(rc.w) / 2.0 + 1.0}]
+set n_ring_right $x
+
+set n_top 0
+foreach name $n_rows {
+    set n_top [expr {max($n_top, [row_get $name cy] + [reach nfet [row_get $name w] 1])}]
+}
+set n_top [expr {max($n_top, $rc_y + $rc_half_height + 0.3)}]
+set n_ring_top [expr {$n_top + $clear}]
+
+# Channel
+
+set channel_nets {tail ibias mir out n1 pdb pd}
+set y [expr {$n_ring_top + 1.0}]
+foreach net $channel_nets {
+    set channel($net) $y
+    set y [expr {$y + $line_pitch}]
+}
+set p_ring_bottom [expr {$y - $line_pitch + 1.0}]
+
+# PMOS blocks
+
+puts "ota.tcl: placing the PMOS row"
+lassign [size m1] w l fingers
+set nf [expr {$fingers + 2}]
+set half [half_width pfet $w $l $nf]
+set pad [expr {$w / 2.0 + [pad_offset pfet]}]
+set pair_x0 0.0
+set pair_cx [expr {$pair_x0 + $clear + $half}]
+set pair_x1 [expr {$pair_cx + $half + $clear}]
+set lower_y [expr {$p_ring_bottom + $clear + $pad + 0.165}]
+set upper_y [expr {$lower_y + 2 * $pad + 0.6}]
+set pair_top [expr {$upper_y + $pad + 0.165 + $clear}]
+lassign [centroid_rows $fingers] upper lower
+set pair_devices {a {gate inn drain mir} b {gate inp drain n1}}
+row pair_upper pfet $w $l $pair_cx $upper_y [concat dummy $upper dummy] \
+    [dict merge $pair_devices {dummy {gate {} drain {}}}] tail \
+    top 1 bottom 1 sides {inn top inp bottom} dummy_side top tracks {mir tail n1}
+row pair_lower pfet $w $l $pair_cx $lower_y [concat dummy $lower dummy] \
+    [dict merge $pair_devices {dummy {gate {} drain {}}}] tail \
+    top 1 bottom 1 sides {inp top inn bottom} dummy_side bottom tracks {n1 tail mir}
+
+set x [expr {$pair_x1 + $well_gap + $clear}]
+set vdd_x0 [expr {$pair_x1 + $well_gap}]
+set p_base [expr {$p_ring_bottom + 0.085 + 0.45 + 0.13}]
+set p_rows {}
+lassign [size m5] w l
+set order [concat dummy [interleave [list m5 $dp(m5.fingers) m7 $dp(m7.fingers) m8 $dp(m8.fingers)]] dummy]
+lassign [slot $x pfet $w $l [llength $order] 4] cx x
+row current_mirror pfet $w $l $cx [expr {$p_base + $w / 2.0}] $order \
+    {m5 {gate ibias drain tail} m7 {gate ibias drain out} m8 {gate ibias drain ibias} dummy {gate {} drain {}}} \
+    vdd sides {ibias top} ring $p_ring_bottom
+lappend p_rows current_mirror
+
+foreach {name device gate drain} {bias_switch sw_bias pdb ibias inverter_p inv_p pd pdb} {
+    lassign [size $device] w l fingers
+    set order [lrepeat $fingers $device]
+    lassign [slot $x pfet $w $l $fingers 2] cx x
+    row $name pfet $w $l $cx [expr {$p_base + $w / 2.0}] $order \
+        [list $device [list gate $gate drain $drain]] vdd sides [list $gate top] ring $p_ring_bottom
+    lappend p_rows $name
+}
+set vdd_x1 [expr {$x - 1.0 + $clear}]
+set vdd_top 0
+foreach name $p_rows {
+    set vdd_top [expr {max($vdd_top, [row_get $name cy] + [reach pfet [row_get $name w] 1])}]
+}
+set vdd_top [expr {$vdd_top + $clear}]
+
+# Devices
+
+puts "ota.tcl: drawing the devices"
+foreach name [concat $n_rows pair_upper pair_lower $p_rows] {
+    draw_row $name
+}
+set rc_cell [generated $rc_model w $dp(rc.w) l $dp(rc.l) m 1 nx 1 guard 0]
+place $rc_cell $rc_x $rc_y
+
+# Rings
+
+puts "ota.tcl: drawing the guard rings"
+ring 0.0 $n_ring_bottom $n_ring_right $n_ring_top p
+ring $pair_x0 $p_ring_bottom $pair_x1 $pair_top n
+ring $vdd_x0 $p_ring_bottom $vdd_x1 $vdd_top n
+
+# Pair wiring
+
+puts "ota.tcl: wiring the input pair"
+
+# tie the tail tracks to the tail ring
+foreach name {pair_upper pair_lower} {
+    set key [list $name tail]
+    track_add $key [track_y $key] $pair_x0
+    track_add $key [track_y $key] $pair_x1
+    via1 $pair_x0 [track_y $key]
+    via1 $pair_x1 [track_y $key]
+}
+
+# join the gate pad rows between the two pair rows
+set key_upper [list pair_upper bottom]
+set key_lower [list pair_lower top]
+set inp_left [expr {$pair_x0 - 2.4}]
+track_add $key_upper [track_y $key_upper] $inp_left
+track_add $key_lower [track_y $key_lower] $inp_left
+rect m2 [expr {$inp_left - 0.3}] [track_y $key_lower] [expr {$pair_x1 - $clear}] [track_y $key_upper]
+pin inp m2 [expr {$inp_left - 0.3}] [expr {[track_y $key_lower] - 0.15}] \
+    [expr {$inp_left + 0.3}] [expr {[track_y $key_upper] + 0.15}]
+
+# bring both inn tracks out to one pin column
+set inn_x [expr {$pair_x0 - 1.2}]
+lappend columns $inn_x
+set inn_keys [list [list pair_upper top] [list pair_lower bottom]]
+foreach key $inn_keys {
+    track_add $key [track_y $key] $inn_x
+    via2 $inn_x [track_y $key]
+}
+pin inn m3 [expr {$inn_x - 0.2}] [expr {[track_y [lindex $inn_keys 1]] - 0.25}] \
+    [expr {$inn_x + 0.2}] [expr {[track_y [lindex $inn_keys 0]] + 0.25}]
+
+# Channel columns
+
+puts "ota.tcl: wiring the channel"
+foreach net {tail mir n1 out ibias pdb pd} {
+    set key [list channel $net]
+    set track($key) [list $channel($net) 1e9 -1e9]
+}
+
+proc drop {net keys wanted} {
+    column $wanted [concat $keys [list [list channel $net]]]
+}
+
+drop mir {{pair_upper mir} {pair_lower mir}} [expr {$pair_cx - [pitch pair_upper] * 0.5}]
+drop tail {{pair_upper tail} {pair_lower tail}} [expr {$pair_cx + [pitch pair_upper] * 0.5}]
+drop n1 {{pair_upper n1} {pair_lower n1}} [expr {$pair_cx + [pitch pair_upper] * 1.5}]
+
+drop tail {{current_mirror tail}} [mean [strips_of current_mirror tail]]
+drop out {{current_mirror out}} [mean [strips_of current_mirror out]]
+drop ibias {{current_mirror ibias} {current_mirror top}} [mean [strips_of current_mirror ibias]]
+drop ibias {{bias_switch ibias}} [row_get bias_switch cx]
+drop pdb {{bias_switch top}} [row_get bias_switch cx]
+drop pdb {{inverter_p pdb}} [row_get inverter_p cx]
+drop pd {{inverter_p top}} [row_get inverter_p cx]
+
+drop mir {{mirror_load mir} {mirror_load top}} [mean [strips_of mirror_load mir]]
+drop n1 {{mirror_load n1}} [mean [strips_of mirror_load n1]]
+drop out {{second_stage out}} [mean [strips_of second_stage out]]
+drop n1 {{second_stage top}} [row_get second_stage cx]
+drop n1 {{gate_switch n1}} [row_get gate_switch cx]
+drop pd {{gate_switch top}} [row_get gate_switch cx]
+drop pdb {{inverter_n pdb}} [row_get inverter_n cx]
+drop pd {{inverter_n top}} [row_get inverter_n cx]
+
+# Compensation
+
+puts "ota.tcl: wiring the compensation network"
+set rc_top_end [expr {$rc_y + $rc_body / 2.0 + $rc_end - 0.9}]
+set rc_bottom_end [expr {$rc_y - $rc_body / 2.0 - $rc_end + 0.9}]
+
+# lift the resistor's n1 end to the channel
+set key [list rc n1]
+via1 $rc_x $rc_top_end
+set track($key) [list $rc_top_end $rc_x $rc_x]
+drop n1 [list $key] [expr {$rc_x + 0.6}]
+
+# place the capacitor right of both rows
+set cc_w $dp(cc.w)
+set cc_l $dp(cc.l)
+set cc_cell [generated sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l nx 1 ny 1]
+set right [expr {max($n_ring_right, $vdd_x1)}]
+set out_x [expr {$right + 1.2}]
+# The generator centres its cell on the bounding box, which holds the bottom plate contact on the right.
+set cc_shift 0.73
+set cc_x [expr {$out_x + 1.2 + 0.2 + $cc_w / 2.0}]
+set cc_y [expr {($n_ring_bottom + max($pair_top, $vdd_top)) / 2.0}]
+place $cc_cell [expr {$cc_x + $cc_shift}] $cc_y
+
+# connect the bottom plate to out
+set key [list channel out]
+track_add $key $channel(out) $out_x
+via2 $out_x $channel(out)
+rect m3 [expr {$out_x - 0.2}] [expr {$channel(out) - 0.2}] [expr {$cc_x + 0.2}] [expr {$channel(out) + 0.2}]
+rect m3 [expr {$cc_x - 0.2}] [expr {$channel(out) - 0.2}] [expr {$cc_x + 0.2}] $cc_y
+pin out m3 [expr {$out_x - 0.2}] [expr {$channel(out) - 0.2}] [expr {$out_x + 0.6}] [expr {$channel(out) + 0.2}]
+
+# connect the top plate to the resistor's z end
+set z_x [expr {$rc_x - 0.6}]
+via1 $z_x $rc_bottom_end
+rect m2 [expr {$z_x - 0.25}] [expr {$rc_bottom_end - 0.15}] [expr {$z_x + 0.85}] [expr {$rc_bottom_end + 0.15}]
+via2 [expr {$z_x + 0.6}] $rc_bottom_end
+rect m3 [expr {$z_x + 0.4}] [expr {$rc_bottom_end - 0.2}] [expr {$z_x + 1.4}] [expr {$rc_bottom_end + 0.2}]
+via3 [expr {$z_x + 1.2}] $rc_bottom_end
+rect m4 [expr {$z_x + 1.0}] [expr {$rc_bottom_end - 0.2}] [expr {$cc_x + 0.2}] [expr {$rc_bottom_end + 0.2}]
+rect m4 [expr {$cc_x - 0.2}] [expr {$rc_bottom_end - 0.2}] [expr {$cc_x + 0.2}] $cc_y
+
+# Supplies and pins
+
+puts "ota.tcl: labelling the pins"
+set pin_left [expr {$inp_left - 0.3}]
+foreach net {ibias pd} {
+    set key [list channel $net]
+    track_add $key $channel($net) [expr {$pin_left + 0.3}]
+    pin $net m2 $pin_left [expr {$channel($net) - 0.15}] [expr {$pin_left + 0.6}] [expr {$channel($net) + 0.15}]
+}
+pin vdd m1 [expr {$vdd_x0 + 1.0}] [expr {$vdd_top - 0.115}] [expr {$vdd_x0 + 2.0}] [expr {$vdd_top + 0.115}]
+pin vss m1 1.0 [expr {$n_ring_bottom - 0.115}] 2.0 [expr {$n_ring_bottom + 0.115}]
+
+paint_tracks
+
+# Output
+
+puts "ota.tcl: writing $output/$dp(cell).gds"
+select top cell
+puts "ota.tcl: bounding box [box values]"
+gds write $output/$dp(cell).gds
+quit -noprompt
