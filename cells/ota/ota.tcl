@@ -18,7 +18,7 @@ cellname create $dp(cell)
 load $dp(cell)
 box values 0 0 0 0
 
-# Grid and units
+# snap to the grid
 
 proc snapped {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -38,16 +38,16 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias
+# draw vias
 
-# Metal1 must pass a via on two opposite sides by the via's full width, which a 0.23 um strip
-# or gate pad does not, so widen it along the way the metal1 runs.
+# Widen metal1 along its run at each via1. The rule wants the full via width on two opposite
+# sides, and a 0.23 um strip or gate pad is narrower than the via.
 proc via1 {x y {run vertical}} {
     square via1 $x $y 0.13
     if {$run eq "vertical"} {
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
     }
 }
 
@@ -62,7 +62,7 @@ proc via3 {x y} {
     square m4 $x $y 0.21
 }
 
-# Labels
+# label pins
 
 proc pin {name layer x0 y0 x1 y1} {
     rect $layer $x0 $y0 $x1 $y1
@@ -70,7 +70,7 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
-# Generated cells
+# make device cells
 
 # Reuse one generated cell for every equal parameter set, since each call would redraw it.
 array set made {}
@@ -87,9 +87,9 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# Tracks and columns
+# keep tracks and columns
 
-# Each track is an metal2 bar kept as {y x0 x1} and painted last, so that columns can stretch it.
+# Keep each metal2 track as {y x0 x1} and paint it last, so that columns can still stretch it.
 array set track {}
 proc track_add {key y x} {
     global track
@@ -114,7 +114,7 @@ proc paint_tracks {} {
     }
 }
 
-# Columns are metal3 verticals, and none may come within 0.8 um of another.
+# Claim a metal3 column at least 0.8 um from every other, since columns of different blocks share the channel.
 set columns {}
 proc claim_x {wanted} {
     global columns
@@ -147,9 +147,15 @@ proc column {wanted keys} {
     return $x
 }
 
-# Finger orders
+# join tracks to a channel line
+proc drop {net keys wanted} {
+    column $wanted [concat $keys [list [list channel $net]]]
+}
 
-# Pairs of fingers share a drain and pairs meet at the source, so an odd finger can only sit at a row end.
+# order fingers
+
+# Put an odd finger at a row end. Fingers share drains in pairs and pairs meet at sources,
+# so an odd one in the middle would need a drain of its own.
 proc interleave {counts} {
     set middle {}
     set ends {}
@@ -169,24 +175,25 @@ proc interleave {counts} {
     return [concat [lrange $ends 0 0] $middle [lrange $ends 1 1]]
 }
 
-proc centroid_rows {fingers} {
+# order two rows as ABBA over BAAB
+proc centroid_rows {fingers one other} {
     set upper {}
     set lower {}
     for {set i 0} {$i < $fingers} {incr i} {
         if {(($i + 1) / 2) % 2 == 0} {
-            lappend upper a
-            lappend lower b
+            lappend upper $one
+            lappend lower $other
         } else {
-            lappend upper b
-            lappend lower a
+            lappend upper $other
+            lappend lower $one
         }
     }
     return [list $upper $lower]
 }
 
-# Strip nets
+# name strips
 
-# Give every diffusion strip its net. Sources and drains alternate, and each dummy takes the net of its inner strip.
+# Give each dummy the net of its inner strip, so that all its terminals join and LVS drops it.
 proc plan_strips {order devices source} {
     set n [llength $order]
     set first 0
@@ -234,7 +241,7 @@ proc plan_strips {order devices source} {
     return [list $best $gates]
 }
 
-# Rows
+# describe rows
 
 proc row_get {row key} {
     global rows
@@ -266,22 +273,78 @@ proc half_width {kind w l nf} {
     return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
 }
 
-# Height of a row above and below its diffusion centre, with or without gate pads.
+# measure a row from its centre
 proc reach {kind w pads} {
     return [expr {$w / 2.0 + ($pads ? [pad_offset $kind] + 0.165 : 0.13)}]
 }
 
-# Define a row of fingers. Options are top and bottom pads, the side of each gate net, the
-# dummy side, the y of a ring that the sources run down to, and the order of the tracks.
+# Expect the gate contacts of fingers under 0.26 um on alternate sides, the first at the bottom, as the generator draws them.
+proc alternates {l nf} {
+    return [expr {$nf > 1 && $l < 0.26}]
+}
+
+# centre a row above its base
+proc seat {base kind w l nf} {
+    return [expr {$base + [reach $kind $w [alternates $l $nf]]}]
+}
+
+# give a row its share of width, with room for its columns
+proc slot {x kind w l nf columns} {
+    set half [half_width $kind $w $l $nf]
+    set columns [expr {$columns + [alternates $l $nf]}]
+    set width [expr {max(2 * $half, $columns * 0.8 + 0.4)}]
+    return [list [expr {$x + $width / 2.0}] [expr {$x + $width + 1.0}]]
+}
+
+# define a row of fingers
 proc row {name kind w l cx cy order devices source args} {
     global rows
     set options [dict merge {top 1 bottom 0 sides {} dummy_side top ring {} tracks {}} $args]
-    if {[llength $order] > 1 && $l < 0.26} {
-        error "$name: fingers shorter than 0.26 um get alternating gate contacts, draw them one by one"
-    }
+    set nf [llength $order]
     lassign [plan_strips $order $devices $source] strips gates
+    if {[alternates $l $nf]} {
+        set nets [lsort -unique [lmap device $order {if {$device eq "dummy"} continue; dict get $devices $device gate}]]
+        if {[llength $nets] > 1} {
+            error "$name: fingers shorter than 0.26 um get gate contacts on alternate sides, which leaves room for one gate net only"
+        }
+        dict set options top 1
+        dict set options bottom 1
+        dict set options sides [list [lindex $nets 0] both]
+    }
     set rows($name) [dict merge $options [dict create kind $kind w $w l $l cx $cx cy $cy \
-        nf [llength $order] order $order strips $strips gates $gates source $source]]
+        nf $nf order $order strips $strips gates $gates source $source]]
+}
+
+# find the gate pads of a finger
+proc pad_sides {row i} {
+    if {[alternates [row_get $row l] [row_get $row nf]]} {
+        return [expr {$i % 2 ? "top" : "bottom"}]
+    }
+    set sides {}
+    if {[row_get $row top]} {lappend sides top}
+    if {[row_get $row bottom]} {lappend sides bottom}
+    return $sides
+}
+
+proc gate_keys {row} {
+    global track
+    set keys {}
+    foreach side {top bottom} {
+        if {[info exists track([list $row $side])]} {lappend keys [list $row $side]}
+    }
+    return $keys
+}
+
+# tie a source track to its ring
+proc tie_to_ring {key wanted ring} {
+    set x [claim_x $wanted]
+    set y [track_y $key]
+    track_add $key $y $x
+    via2 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$ring - 0.25}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+    rect m2 [expr {$x - 0.3}] [expr {$ring - 0.15}] [expr {$x + 0.3}] [expr {$ring + 0.15}]
+    via2 $x $ring
+    via1 $x $ring horizontal
 }
 
 proc draw_row {name} {
@@ -298,35 +361,43 @@ proc draw_row {name} {
     set order [row_get $name order]
     set source [row_get $name source]
     set ring [row_get $name ring]
+    set alternate [alternates $l $nf]
 
     # place the generated device
+    puts "ota.tcl: drawing $name with fingers $order"
     set cell [generated sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
     set lift [expr {([reach $kind $w $top] - [reach $kind $w $bottom]) / 2.0}]
     place $cell $cx [expr {$cy + $lift}]
 
     # connect the gates to their tracks
-    set half_pad [expr {(max($l - 0.16, 0.17) + 0.12) / 2.0}]
     for {set i 0} {$i < $nf} {incr i} {
         set x [finger_x $name $i]
+        set sides [pad_sides $name $i]
         if {[lindex $order $i] eq "dummy"} {
-            set side [row_get $name dummy_side]
+            set side [expr {$alternate ? $sides : [row_get $name dummy_side]}]
             set y [pad_y $name $side]
             set outer [expr {$i == 0 ? 0 : $nf}]
-            set xs [strip_x $name $outer]
+            set strip [strip_x $name $outer]
             set edge [expr {$cy + ($side eq "top" ? $w / 2.0 : -$w / 2.0)}]
-            rect m1 [expr {$xs - 0.115}] $edge [expr {$xs + 0.115}] [expr {$y + ($side eq "top" ? 0.115 : -0.115)}]
-            rect m1 $xs [expr {$y - 0.115}] $x [expr {$y + 0.115}]
-            continue
+            rect m1 [expr {$strip - 0.115}] $edge [expr {$strip + 0.115}] [expr {$y + ($side eq "top" ? 0.115 : -0.115)}]
+            rect m1 $strip [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+        } else {
+            set side [expr {$alternate ? $sides : [dict get [row_get $name sides] [lindex $gates $i]]}]
+            set y [pad_y $name $side]
+            via1 $x $y horizontal
+            track_add [list $name $side] $y $x
         }
-        set net [lindex $gates $i]
-        set side [dict get [row_get $name sides] $net]
-        set y [pad_y $name $side]
-        via1 $x $y horizontal
-        track_add [list $name $side] $y $x
+
+        # An unused pad of a short finger is under the metal1 minimum area, so pad it out.
+        foreach other $sides {
+            if {$other eq $side} continue
+            set y [pad_y $name $other]
+            rect m1 [expr {$x - 0.17}] [expr {$y - 0.13}] [expr {$x + 0.17}] [expr {$y + 0.13}]
+        }
     }
 
     # run the sources down to the ring
-    if {$ring ne {}} {
+    if {$ring ne {} && !$alternate} {
         for {set k 0} {$k <= $nf} {incr k} {
             if {[lindex $strips $k] ne $source} continue
             set x [strip_x $name $k]
@@ -337,14 +408,16 @@ proc draw_row {name} {
     # set the drain and source tracks over the diffusion
     set nets [row_get $name tracks]
     foreach net [lsort -unique $strips] {
-        if {$net eq $source && $ring ne {}} continue
+        if {$net eq $source && $ring ne {} && !$alternate} continue
         if {$net ni $nets} {lappend nets $net}
     }
     set count [llength $nets]
     set span [expr {$w - 0.4}]
     if {$count > 1} {
         set step [expr {min($span / ($count - 1), 1.0)}]
-        if {$step < 0.45} {error "$name: $w um is too narrow for $count tracks"}
+        if {$step < 0.45} {
+            error "$name: $count tracks need a finger width of [expr {0.4 + 0.45 * ($count - 1)}] um, not $w um"
+        }
     } else {
         set step 0
     }
@@ -357,25 +430,30 @@ proc draw_row {name} {
             track_add [list $name $net] $y [strip_x $name $k]
         }
     }
+
+    # tie the sources of short fingers to the ring through a column
+    if {$ring ne {} && $alternate} {
+        tie_to_ring [list $name $source] $cx $ring
+    }
 }
 
-# Net of a track of a row, by gate side or by diffusion net.
+# find the strips of a net
 proc strips_of {name net} {
-    set xs {}
+    set places {}
     set strips [row_get $name strips]
     for {set k 0} {$k < [llength $strips]} {incr k} {
-        if {[lindex $strips $k] eq $net} {lappend xs [strip_x $name $k]}
+        if {[lindex $strips $k] eq $net} {lappend places [strip_x $name $k]}
     }
-    return $xs
+    return $places
 }
 
 proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Rings
+# draw rings
 
-# Draw a tap ring with the kit's guard ring routine, with metal1 over its whole length.
+# Draw a tap ring with the kit's guard ring routine and lay metal1 over its whole length.
 proc ring {x0 y0 x1 y1 type} {
     if {$type eq "n"} {
         set tap [dict create plus_diff_type nsd plus_contact_type nsc sub_type nwell]
@@ -385,7 +463,7 @@ proc ring {x0 y0 x1 y1 type} {
     set width [snapped [expr {$x1 - $x0}]]
     set height [snapped [expr {$y1 - $y0}]]
 
-    # Shorten the contact rows so that those of two sides stay apart at the corners.
+    # Shorten the contact rows by 0.4 um at each end, or those of two sides come too close at a corner.
     set across [expr {int(100 * ($width - 0.97) / ($width - 0.17))}]
     set along [expr {int(100 * ($height - 0.97) / ($height - 0.17))}]
     set options [dict merge $sky130::ruleset $tap [list viagb $across viagt $across viagl $along viagr $along]]
@@ -399,7 +477,7 @@ proc ring {x0 y0 x1 y1 type} {
     rect m1 [expr {$x1 - 0.115}] [expr {$y0 - 0.115}] [expr {$x1 + 0.115}] [expr {$y1 + 0.115}]
 }
 
-# Sizes
+# check the sizes
 
 proc size {device} {
     global dp
@@ -416,48 +494,45 @@ foreach {one other} {m1 m2 m3 m4 m5 m7 m5 m8} {
     if {$w1 != $w2 || $l1 != $l2} {error "$one and $other share one row and need the same finger w and l"}
 }
 if {$dp(m1.fingers) != $dp(m2.fingers)} {error "the input pair needs equal finger counts"}
+if {[alternates $dp(m1.l) [expr {$dp(m1.fingers) + 2}]]} {error "the input pair needs fingers of 0.26 um or longer"}
+# Refuse a resistor under 0.51 um. The generator draws its body 0.16 um shorter than l, and Magic wants 0.35 um of body.
+if {$dp(rc.l) < 0.51} {error "rc: l = $dp(rc.l) um leaves a body under 0.35 um"}
 
-# Spacing from a device to the centre line of its ring, and between blocks.
+# set spacings
 set clear 0.7
 set well_gap 2.4
 set line_pitch 0.8
 
-# NMOS block
+# place the NMOS row
 
 puts "ota.tcl: placing the NMOS row"
-set n_ring_bottom 0.0
-set base [expr {$n_ring_bottom + 0.085 + 0.45 + 0.13}]
+set nmos_ring_bottom 0.0
+set nmos_base [expr {$nmos_ring_bottom + 0.085 + 0.45}]
 set x [expr {$clear}]
-set n_rows {}
-
-proc slot {x kind w l nf columns} {
-    set half [half_width $kind $w $l $nf]
-    set width [expr {max(2 * $half, $columns * 0.8 + 0.4)}]
-    return [list [expr {$x + $width / 2.0}] [expr {$x + $width + 1.0}]]
-}
+set nmos_rows {}
 
 lassign [size m3] w l
 set order [concat dummy [interleave [list m3 $dp(m3.fingers) m4 $dp(m4.fingers)]] dummy]
 lassign [slot $x nfet $w $l [llength $order] 2] cx x
-row mirror_load nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
+row mirror_load nfet $w $l $cx [seat $nmos_base nfet $w $l [llength $order]] $order \
     {m3 {gate mir drain mir} m4 {gate mir drain n1} dummy {gate {} drain {}}} vss \
-    sides {mir top} ring $n_ring_bottom
-lappend n_rows mirror_load
+    sides {mir top} ring $nmos_ring_bottom
+lappend nmos_rows mirror_load
 
 lassign [size m6] w l fingers
 set order [concat dummy [interleave [list m6 $fingers]] dummy]
 lassign [slot $x nfet $w $l [llength $order] 2] cx x
-row second_stage nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
-    {m6 {gate n1 drain out} dummy {gate {} drain {}}} vss sides {n1 top} ring $n_ring_bottom
-lappend n_rows second_stage
+row second_stage nfet $w $l $cx [seat $nmos_base nfet $w $l [llength $order]] $order \
+    {m6 {gate n1 drain out} dummy {gate {} drain {}}} vss sides {n1 top} ring $nmos_ring_bottom
+lappend nmos_rows second_stage
 
 foreach {name device drain} {gate_switch sw_gate n1 inverter_n inv_n pdb} {
     lassign [size $device] w l fingers
     set order [lrepeat $fingers $device]
     lassign [slot $x nfet $w $l $fingers 2] cx x
-    row $name nfet $w $l $cx [expr {$base + $w / 2.0}] $order \
-        [list $device [list gate pd drain $drain]] vss sides {pd top} ring $n_ring_bottom
-    lappend n_rows $name
+    row $name nfet $w $l $cx [seat $nmos_base nfet $w $l $fingers] $order \
+        [list $device [list gate pd drain $drain]] vss sides {pd top} ring $nmos_ring_bottom
+    lappend nmos_rows $name
 }
 
 # place the compensation resistor beside the NMOS devices
@@ -466,28 +541,28 @@ set rc_body [expr {$dp(rc.l) - 0.16}]
 set rc_end 1.985
 set rc_half_height [expr {$rc_body / 2.0 + $rc_end + 0.175}]
 set rc_x [expr {$x + 0.2 + $dp(rc.w) / 2.0}]
-set rc_y [expr {$n_ring_bottom + 1.0 + $rc_half_height}]
-set x [expr {$rc_x + $dp(rc.w) / 2.0 + 1.0}]
-set n_ring_right $x
+set rc_y [expr {$nmos_ring_bottom + 1.0 + $rc_half_height}]
+set x [expr {$rc_x + max($dp(rc.w) / 2.0, 1.4) + 1.0}]
+set nmos_ring_right $x
 
-set n_top 0
-foreach name $n_rows {
-    set n_top [expr {max($n_top, [row_get $name cy] + [reach nfet [row_get $name w] 1])}]
+set nmos_top 0
+foreach name $nmos_rows {
+    set nmos_top [expr {max($nmos_top, [row_get $name cy] + [reach nfet [row_get $name w] 1])}]
 }
-set n_top [expr {max($n_top, $rc_y + $rc_half_height + 0.3)}]
-set n_ring_top [expr {$n_top + $clear}]
+set nmos_top [expr {max($nmos_top, $rc_y + $rc_half_height + 0.3)}]
+set nmos_ring_top [expr {$nmos_top + $clear}]
 
-# Channel
+# space the channel lines
 
 set channel_nets {tail ibias mir out n1 pdb pd}
-set y [expr {$n_ring_top + 1.0}]
+set y [expr {$nmos_ring_top + 1.0}]
 foreach net $channel_nets {
     set channel($net) $y
     set y [expr {$y + $line_pitch}]
 }
-set p_ring_bottom [expr {$y - $line_pitch + 1.0}]
+set pmos_ring_bottom [expr {$y - $line_pitch + 1.0}]
 
-# PMOS blocks
+# place the PMOS row
 
 puts "ota.tcl: placing the PMOS row"
 lassign [size m1] w l fingers
@@ -497,11 +572,11 @@ set pad [expr {$w / 2.0 + [pad_offset pfet]}]
 set pair_x0 0.0
 set pair_cx [expr {$pair_x0 + $clear + $half}]
 set pair_x1 [expr {$pair_cx + $half + $clear}]
-set lower_y [expr {$p_ring_bottom + $clear + $pad + 0.165}]
+set lower_y [expr {$pmos_ring_bottom + $clear + $pad + 0.165}]
 set upper_y [expr {$lower_y + 2 * $pad + 0.6}]
 set pair_top [expr {$upper_y + $pad + 0.165 + $clear}]
-lassign [centroid_rows $fingers] upper lower
-set pair_devices {a {gate inn drain mir} b {gate inp drain n1}}
+lassign [centroid_rows $fingers m1 m2] upper lower
+set pair_devices {m1 {gate inn drain mir} m2 {gate inp drain n1}}
 row pair_upper pfet $w $l $pair_cx $upper_y [concat dummy $upper dummy] \
     [dict merge $pair_devices {dummy {gate {} drain {}}}] tail \
     top 1 bottom 1 sides {inn top inp bottom} dummy_side top tracks {mir tail n1}
@@ -511,48 +586,48 @@ row pair_lower pfet $w $l $pair_cx $lower_y [concat dummy $lower dummy] \
 
 set x [expr {$pair_x1 + $well_gap + $clear}]
 set vdd_x0 [expr {$pair_x1 + $well_gap}]
-set p_base [expr {$p_ring_bottom + 0.085 + 0.45 + 0.13}]
-set p_rows {}
+set pmos_base [expr {$pmos_ring_bottom + 0.085 + 0.45}]
+set pmos_rows {}
 lassign [size m5] w l
 set order [concat dummy [interleave [list m5 $dp(m5.fingers) m7 $dp(m7.fingers) m8 $dp(m8.fingers)]] dummy]
 lassign [slot $x pfet $w $l [llength $order] 4] cx x
-row current_mirror pfet $w $l $cx [expr {$p_base + $w / 2.0}] $order \
+row current_mirror pfet $w $l $cx [seat $pmos_base pfet $w $l [llength $order]] $order \
     {m5 {gate ibias drain tail} m7 {gate ibias drain out} m8 {gate ibias drain ibias} dummy {gate {} drain {}}} \
-    vdd sides {ibias top} ring $p_ring_bottom
-lappend p_rows current_mirror
+    vdd sides {ibias top} ring $pmos_ring_bottom
+lappend pmos_rows current_mirror
 
 foreach {name device gate drain} {bias_switch sw_bias pdb ibias inverter_p inv_p pd pdb} {
     lassign [size $device] w l fingers
     set order [lrepeat $fingers $device]
     lassign [slot $x pfet $w $l $fingers 2] cx x
-    row $name pfet $w $l $cx [expr {$p_base + $w / 2.0}] $order \
-        [list $device [list gate $gate drain $drain]] vdd sides [list $gate top] ring $p_ring_bottom
-    lappend p_rows $name
+    row $name pfet $w $l $cx [seat $pmos_base pfet $w $l $fingers] $order \
+        [list $device [list gate $gate drain $drain]] vdd sides [list $gate top] ring $pmos_ring_bottom
+    lappend pmos_rows $name
 }
 set vdd_x1 [expr {$x - 1.0 + $clear}]
 set vdd_top 0
-foreach name $p_rows {
+foreach name $pmos_rows {
     set vdd_top [expr {max($vdd_top, [row_get $name cy] + [reach pfet [row_get $name w] 1])}]
 }
 set vdd_top [expr {$vdd_top + $clear}]
 
-# Devices
+# draw the devices
 
 puts "ota.tcl: drawing the devices"
-foreach name [concat $n_rows pair_upper pair_lower $p_rows] {
+foreach name [concat $nmos_rows pair_upper pair_lower $pmos_rows] {
     draw_row $name
 }
 set rc_cell [generated $rc_model w $dp(rc.w) l $dp(rc.l) m 1 nx 1 guard 0]
 place $rc_cell $rc_x $rc_y
 
-# Rings
+# draw the rings
 
 puts "ota.tcl: drawing the guard rings"
-ring 0.0 $n_ring_bottom $n_ring_right $n_ring_top p
-ring $pair_x0 $p_ring_bottom $pair_x1 $pair_top n
-ring $vdd_x0 $p_ring_bottom $vdd_x1 $vdd_top n
+ring 0.0 $nmos_ring_bottom $nmos_ring_right $nmos_ring_top p
+ring $pair_x0 $pmos_ring_bottom $pair_x1 $pair_top n
+ring $vdd_x0 $pmos_ring_bottom $vdd_x1 $vdd_top n
 
-# Pair wiring
+# wire the input pair
 
 puts "ota.tcl: wiring the input pair"
 
@@ -586,16 +661,12 @@ foreach key $inn_keys {
 pin inn m3 [expr {$inn_x - 0.2}] [expr {[track_y [lindex $inn_keys 1]] - 0.25}] \
     [expr {$inn_x + 0.2}] [expr {[track_y [lindex $inn_keys 0]] + 0.25}]
 
-# Channel columns
+# drop columns to the channel
 
 puts "ota.tcl: wiring the channel"
-foreach net {tail mir n1 out ibias pdb pd} {
+foreach net $channel_nets {
     set key [list channel $net]
     set track($key) [list $channel($net) 1e9 -1e9]
-}
-
-proc drop {net keys wanted} {
-    column $wanted [concat $keys [list [list channel $net]]]
 }
 
 drop mir {{pair_upper mir} {pair_lower mir}} [expr {$pair_cx - [pitch pair_upper] * 0.5}]
@@ -604,22 +675,22 @@ drop n1 {{pair_upper n1} {pair_lower n1}} [expr {$pair_cx + [pitch pair_upper] *
 
 drop tail {{current_mirror tail}} [mean [strips_of current_mirror tail]]
 drop out {{current_mirror out}} [mean [strips_of current_mirror out]]
-drop ibias {{current_mirror ibias} {current_mirror top}} [mean [strips_of current_mirror ibias]]
+drop ibias [list {current_mirror ibias} {*}[gate_keys current_mirror]] [mean [strips_of current_mirror ibias]]
 drop ibias {{bias_switch ibias}} [row_get bias_switch cx]
-drop pdb {{bias_switch top}} [row_get bias_switch cx]
+drop pdb [gate_keys bias_switch] [row_get bias_switch cx]
 drop pdb {{inverter_p pdb}} [row_get inverter_p cx]
-drop pd {{inverter_p top}} [row_get inverter_p cx]
+drop pd [gate_keys inverter_p] [row_get inverter_p cx]
 
-drop mir {{mirror_load mir} {mirror_load top}} [mean [strips_of mirror_load mir]]
+drop mir [list {mirror_load mir} {*}[gate_keys mirror_load]] [mean [strips_of mirror_load mir]]
 drop n1 {{mirror_load n1}} [mean [strips_of mirror_load n1]]
 drop out {{second_stage out}} [mean [strips_of second_stage out]]
-drop n1 {{second_stage top}} [row_get second_stage cx]
+drop n1 [gate_keys second_stage] [row_get second_stage cx]
 drop n1 {{gate_switch n1}} [row_get gate_switch cx]
-drop pd {{gate_switch top}} [row_get gate_switch cx]
+drop pd [gate_keys gate_switch] [row_get gate_switch cx]
 drop pdb {{inverter_n pdb}} [row_get inverter_n cx]
-drop pd {{inverter_n top}} [row_get inverter_n cx]
+drop pd [gate_keys inverter_n] [row_get inverter_n cx]
 
-# Compensation
+# wire the compensation network
 
 puts "ota.tcl: wiring the compensation network"
 set rc_top_end [expr {$rc_y + $rc_body / 2.0 + $rc_end - 0.9}]
@@ -632,15 +703,14 @@ set track($key) [list $rc_top_end $rc_x $rc_x]
 drop n1 [list $key] [expr {$rc_x + 0.6}]
 
 # place the capacitor right of both rows
-set cc_w $dp(cc.w)
-set cc_l $dp(cc.l)
-set cc_cell [generated sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l nx 1 ny 1]
-set right [expr {max($n_ring_right, $vdd_x1)}]
+set cc_cell [generated sky130_fd_pr__cap_mim_m3_1 w $dp(cc.w) l $dp(cc.l) nx 1 ny 1]
+set right [expr {max($nmos_ring_right, $vdd_x1)}]
 set out_x [expr {$right + 1.2}]
-# The generator centres its cell on the bounding box, which holds the bottom plate contact on the right.
-set cc_shift 0.73
-set cc_x [expr {$out_x + 1.2 + 0.2 + $cc_w / 2.0}]
-set cc_y [expr {($n_ring_bottom + max($pair_top, $vdd_top)) / 2.0}]
+# Shift the capacitor cell right of its plate centre. The generator centres the cell on a box that
+# reaches 0.2 um left of the plate and 1.66 um right of it, past the bottom plate contact.
+set cc_shift [expr {(1.66 - 0.2) / 2.0}]
+set cc_x [expr {$out_x + 1.2 + 0.2 + $dp(cc.w) / 2.0}]
+set cc_y [expr {($nmos_ring_bottom + max($pair_top, $vdd_top)) / 2.0}]
 place $cc_cell [expr {$cc_x + $cc_shift}] $cc_y
 
 # connect the bottom plate to out
@@ -652,16 +722,15 @@ rect m3 [expr {$cc_x - 0.2}] [expr {$channel(out) - 0.2}] [expr {$cc_x + 0.2}] $
 pin out m3 [expr {$out_x - 0.2}] [expr {$channel(out) - 0.2}] [expr {$out_x + 0.6}] [expr {$channel(out) + 0.2}]
 
 # connect the top plate to the resistor's z end
-set z_x [expr {$rc_x - 0.6}]
-via1 $z_x $rc_bottom_end
-rect m2 [expr {$z_x - 0.25}] [expr {$rc_bottom_end - 0.15}] [expr {$z_x + 0.85}] [expr {$rc_bottom_end + 0.15}]
-via2 [expr {$z_x + 0.6}] $rc_bottom_end
-rect m3 [expr {$z_x + 0.4}] [expr {$rc_bottom_end - 0.2}] [expr {$z_x + 1.4}] [expr {$rc_bottom_end + 0.2}]
-via3 [expr {$z_x + 1.2}] $rc_bottom_end
-rect m4 [expr {$z_x + 1.0}] [expr {$rc_bottom_end - 0.2}] [expr {$cc_x + 0.2}] [expr {$rc_bottom_end + 0.2}]
+via1 $rc_x $rc_bottom_end
+rect m2 [expr {$rc_x - 0.25}] [expr {$rc_bottom_end - 0.15}] [expr {$rc_x + 0.85}] [expr {$rc_bottom_end + 0.15}]
+via2 [expr {$rc_x + 0.6}] $rc_bottom_end
+rect m3 [expr {$rc_x + 0.4}] [expr {$rc_bottom_end - 0.2}] [expr {$rc_x + 1.4}] [expr {$rc_bottom_end + 0.2}]
+via3 [expr {$rc_x + 1.2}] $rc_bottom_end
+rect m4 [expr {$rc_x + 1.0}] [expr {$rc_bottom_end - 0.2}] [expr {$cc_x + 0.2}] [expr {$rc_bottom_end + 0.2}]
 rect m4 [expr {$cc_x - 0.2}] [expr {$rc_bottom_end - 0.2}] [expr {$cc_x + 0.2}] $cc_y
 
-# Supplies and pins
+# label the pins
 
 puts "ota.tcl: labelling the pins"
 set pin_left [expr {$inp_left - 0.3}]
@@ -671,14 +740,15 @@ foreach net {ibias pd} {
     pin $net m2 $pin_left [expr {$channel($net) - 0.15}] [expr {$pin_left + 0.6}] [expr {$channel($net) + 0.15}]
 }
 pin vdd m1 [expr {$vdd_x0 + 1.0}] [expr {$vdd_top - 0.115}] [expr {$vdd_x0 + 2.0}] [expr {$vdd_top + 0.115}]
-pin vss m1 1.0 [expr {$n_ring_bottom - 0.115}] 2.0 [expr {$n_ring_bottom + 0.115}]
+pin vss m1 1.0 [expr {$nmos_ring_bottom - 0.115}] 2.0 [expr {$nmos_ring_bottom + 0.115}]
 
 paint_tracks
 
-# Output
+# write the layout
 
 puts "ota.tcl: writing $output/$dp(cell).gds"
 select top cell
-puts "ota.tcl: bounding box [box values]"
+lassign [box values] x0 y0 x1 y1
+puts [format "ota.tcl: bounding box %.2f x %.2f um" [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
 gds write $output/$dp(cell).gds
 quit -noprompt
