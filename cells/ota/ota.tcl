@@ -83,6 +83,23 @@ proc generated {device args} {
     return $made($key)
 }
 
+# Find where the generator put the diffusion centre of a transistor cell. It rounds half grid
+# offsets its own way, so measure the drawn diffusion instead of working it out.
+array set centre {}
+proc diffusion_centre {cell type} {
+    global centre dp
+    if {![info exists centre($cell)]} {
+        load $cell
+        box values -1000um -1000um 1000um 1000um
+        select area $type
+        lassign [select bbox] x0 y0 x1 y1
+        select clear
+        load $dp(cell)
+        set centre($cell) [list [expr {($x0 + $x1) * 0.0025}] [expr {($y0 + $y1) * 0.0025}]]
+    }
+    return $centre($cell)
+}
+
 proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
@@ -311,7 +328,7 @@ proc row {name kind w l cx cy order devices source args} {
         dict set options bottom 1
         dict set options sides [list [lindex $nets 0] both]
     }
-    set rows($name) [dict merge $options [dict create kind $kind w $w l $l cx $cx cy $cy \
+    set rows($name) [dict merge $options [dict create kind $kind w $w l $l cx [snapped $cx] cy [snapped $cy] \
         nf $nf order $order strips $strips gates $gates source $source]]
 }
 
@@ -366,8 +383,8 @@ proc draw_row {name} {
     # place the generated device
     puts "ota.tcl: drawing $name with fingers $order"
     set cell [generated sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
-    set lift [expr {([reach $kind $w $top] - [reach $kind $w $bottom]) / 2.0}]
-    place $cell $cx [expr {$cy + $lift}]
+    lassign [diffusion_centre $cell [string index $kind 0]diff] x y
+    place $cell [expr {$cx - $x}] [expr {$cy - $y}]
 
     # connect the gates to their tracks
     for {set i 0} {$i < $nf} {incr i} {
