@@ -83,21 +83,43 @@ proc generated {device args} {
     return $made($key)
 }
 
-# Find where the generator put the diffusion centre of a transistor cell. It rounds half grid
-# offsets its own way, so measure the drawn diffusion instead of working it out.
-array set centre {}
-proc diffusion_centre {cell type} {
-    global centre dp
-    if {![info exists centre($cell)]} {
-        load $cell
-        box values -1000um -1000um 1000um 1000um
-        select area $type
-        lassign [select bbox] x0 y0 x1 y1
-        select clear
-        load $dp(cell)
-        set centre($cell) [list [expr {($x0 + $x1) * 0.0025}] [expr {($y0 + $y1) * 0.0025}]]
+# Measure where the generator put the diffusion, gates and contacts of a transistor cell. It
+# rounds half grid steps its own way and widens the pitch of short fingers, so read the drawing.
+array set drawn {}
+proc probe {type x y half} {
+    box values [um [expr {$x - $half}]] [um [expr {$y - 0.01}]] [um [expr {$x + $half}]] [um [expr {$y + 0.01}]]
+    select area $type
+    set found [select bbox]
+    select clear
+    if {$found eq {}} {error "no $type near $x $y"}
+    lassign $found x0 y0 x1 y1
+    return [expr {($x0 + $x1) * 0.0025}]
+}
+
+proc measure {cell kind l nf} {
+    global drawn dp
+    if {[info exists drawn($cell)]} {return $drawn($cell)}
+    load $cell
+    set type [string index $kind 0]
+    box values -1000um -1000um 1000um 1000um
+    select area ${type}diff
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    set x [expr {($x0 + $x1) * 0.0025}]
+    set y [expr {($y0 + $y1) * 0.0025}]
+    set pitch [finger_pitch $l $nf]
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [probe $kind [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}] $y [expr {$pitch / 2.0 - 0.02}]]
     }
-    return $centre($cell)
+    set strips {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set guess [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        lappend strips [probe ${type}diffc $guess $y [expr {$pitch / 2.0 - 0.1}]]
+    }
+    load $dp(cell)
+    set drawn($cell) [list $x $y $gates $strips]
+    return $drawn($cell)
 }
 
 proc place {cell x y} {
@@ -151,10 +173,13 @@ proc claim_x {wanted} {
     error "no free column near $wanted"
 }
 
+# Skip a track that a row does not have, as a pair row with one finger of each device lacks a drain.
 proc column {wanted keys} {
+    global track
     set x [claim_x $wanted]
     set ys {}
     foreach key $keys {
+        if {![info exists track($key)]} continue
         track_add $key [track_y $key] $x
         lappend ys [track_y $key]
         via2 $x [track_y $key]
@@ -265,16 +290,21 @@ proc row_get {row key} {
     return [dict get $rows($row) $key]
 }
 
+# Fingers under 0.185 um keep the pitch of a 0.185 um finger when there are several.
+proc finger_pitch {l nf} {
+    return [expr {max($l, $nf > 1 ? 0.185 : 0) + 0.29}]
+}
+
 proc pitch {row} {
-    return [expr {[row_get $row l] + 0.29}]
+    return [finger_pitch [row_get $row l] [row_get $row nf]]
 }
 
 proc strip_x {row k} {
-    return [expr {[row_get $row cx] + ($k - [row_get $row nf] / 2.0) * [pitch $row]}]
+    return [lindex [row_get $row strips_at] $k]
 }
 
 proc finger_x {row i} {
-    return [expr {[row_get $row cx] + ($i - ([row_get $row nf] - 1) / 2.0) * [pitch $row]}]
+    return [lindex [row_get $row fingers_at] $i]
 }
 
 proc pad_offset {kind} {
@@ -287,7 +317,7 @@ proc pad_y {row side} {
 }
 
 proc half_width {kind w l nf} {
-    return [expr {$nf * ($l + 0.29) / 2.0 + 0.145}]
+    return [expr {$nf * [finger_pitch $l $nf] / 2.0 + 0.145}]
 }
 
 # measure a row from its centre
@@ -365,6 +395,7 @@ proc tie_to_ring {key wanted ring} {
 }
 
 proc draw_row {name} {
+    global rows
     set kind [row_get $name kind]
     set w [row_get $name w]
     set l [row_get $name l]
@@ -383,8 +414,10 @@ proc draw_row {name} {
     # place the generated device
     puts "ota.tcl: drawing $name with fingers $order"
     set cell [generated sky130_fd_pr__${kind}_01v8 w $w l $l nf $nf m 1 guard 0 topc $top botc $bottom]
-    lassign [diffusion_centre $cell [string index $kind 0]diff] x y
+    lassign [measure $cell $kind $l $nf] x y gates_at strips_at
     place $cell [expr {$cx - $x}] [expr {$cy - $y}]
+    dict set rows($name) fingers_at [lmap at $gates_at {expr {$cx - $x + $at}}]
+    dict set rows($name) strips_at [lmap at $strips_at {expr {$cx - $x + $at}}]
 
     # connect the gates to their tracks
     for {set i 0} {$i < $nf} {incr i} {
@@ -661,8 +694,8 @@ foreach name {pair_upper pair_lower} {
 set key_upper [list pair_upper bottom]
 set key_lower [list pair_lower top]
 set inp_left [expr {$pair_x0 - 2.4}]
-track_add $key_upper [track_y $key_upper] $inp_left
-track_add $key_lower [track_y $key_lower] $inp_left
+track_add $key_upper [pad_y pair_upper bottom] $inp_left
+track_add $key_lower [pad_y pair_lower top] $inp_left
 rect m2 [expr {$inp_left - 0.3}] [track_y $key_lower] [expr {$pair_x1 - $clear}] [track_y $key_upper]
 pin inp m2 [expr {$inp_left - 0.3}] [expr {[track_y $key_lower] - 0.15}] \
     [expr {$inp_left + 0.3}] [expr {[track_y $key_upper] + 0.15}]
@@ -672,7 +705,7 @@ set inn_x [expr {$pair_x0 - 1.2}]
 lappend columns $inn_x
 set inn_keys [list [list pair_upper top] [list pair_lower bottom]]
 foreach key $inn_keys {
-    track_add $key [track_y $key] $inn_x
+    track_add $key [pad_y {*}$key] $inn_x
     via2 $inn_x [track_y $key]
 }
 pin inn m3 [expr {$inn_x - 0.2}] [expr {[track_y [lindex $inn_keys 1]] - 0.25}] \
