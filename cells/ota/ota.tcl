@@ -1,10 +1,15 @@
 # OTA layout
 
+# Print a refusal and leave Magic, which would otherwise wait at its prompt after an error.
+proc refuse {message} {
+    puts stderr "ota.tcl: $message"
+    quit -noprompt
+}
+
 # read the design point
 set parameters build/ota/design.tcl
 if {![file exists $parameters]} {
-    puts stderr "ota.tcl: $parameters is missing, run kelmo emit first"
-    quit -noprompt
+    refuse "$parameters is missing, run kelmo emit first"
 }
 source $parameters
 set output build/ota
@@ -91,7 +96,7 @@ proc probe {type x y half} {
     select area $type
     set found [select bbox]
     select clear
-    if {$found eq {}} {error "no $type near $x $y"}
+    if {$found eq {}} {refuse "no $type near $x $y"}
     lassign $found x0 y0 x1 y1
     return [expr {($x0 + $x1) * 0.0025}]
 }
@@ -170,7 +175,7 @@ proc claim_x {wanted} {
             }
         }
     }
-    error "no free column near $wanted"
+    refuse "no free column near $wanted"
 }
 
 # Skip a track that a row does not have, as a pair row with one finger of each device lacks a drain.
@@ -212,7 +217,7 @@ proc interleave {counts} {
         }
     }
     if {[llength $ends] > 2} {
-        error "only two devices of [dict keys $counts] may have an odd finger count"
+        refuse "only two devices of [dict keys $counts] may have an odd finger count"
     }
     return [concat [lrange $ends 0 0] $middle [lrange $ends 1 1]]
 }
@@ -267,7 +272,7 @@ proc plan_strips {order devices source} {
             set best_score $score
         }
     }
-    if {$best eq {}} {error "no strip plan for $order"}
+    if {$best eq {}} {refuse "no strip plan for $order"}
     set gates {}
     for {set i 0} {$i < $n} {incr i} {
         if {$i < $first} {
@@ -352,7 +357,7 @@ proc row {name kind w l cx cy order devices source args} {
     if {[alternates $l $nf]} {
         set nets [lsort -unique [lmap device $order {if {$device eq "dummy"} continue; dict get $devices $device gate}]]
         if {[llength $nets] > 1} {
-            error "$name: fingers shorter than 0.26 um get gate contacts on alternate sides, which leaves room for one gate net only"
+            refuse "$name: fingers shorter than 0.26 um get gate contacts on alternate sides, which leaves room for one gate net only"
         }
         dict set options top 1
         dict set options bottom 1
@@ -466,7 +471,7 @@ proc draw_row {name} {
     if {$count > 1} {
         set step [expr {min($span / ($count - 1), 1.0)}]
         if {$step < 0.45} {
-            error "$name: $count tracks need a finger width of [expr {0.4 + 0.45 * ($count - 1)}] um, not $w um"
+            refuse "$name: $count tracks need a finger width of [format %.2f [expr {0.4 + 0.45 * ($count - 1)}]] um, not $w um"
         }
     } else {
         set step 0
@@ -536,20 +541,23 @@ proc size {device} {
 
 foreach device {m1 m2 m3 m4 m5 m6 m7 m8 sw_bias sw_gate inv_p inv_n} {
     lassign [size $device] w l fingers
-    if {$w < 0.42 || $l < 0.15 || $fingers < 1} {error "$device: w $w, l $l and $fingers fingers cannot be drawn"}
+    if {$w < 0.42 || $l < 0.15 || $fingers < 1} {refuse "$device: w $w, l $l and $fingers fingers cannot be drawn"}
 }
 foreach {one other} {m1 m2 m3 m4 m5 m7 m5 m8} {
     lassign [size $one] w1 l1
     lassign [size $other] w2 l2
-    if {$w1 != $w2 || $l1 != $l2} {error "$one and $other share one row and need the same finger w and l"}
+    if {$w1 != $w2 || $l1 != $l2} {refuse "$one and $other share one row and need the same finger w and l"}
 }
-if {$dp(m1.fingers) != $dp(m2.fingers)} {error "the input pair needs equal finger counts"}
-if {[alternates $dp(m1.l) [expr {$dp(m1.fingers) + 2}]]} {error "the input pair needs fingers of 0.26 um or longer"}
+if {$dp(m1.fingers) != $dp(m2.fingers)} {refuse "the input pair needs equal finger counts"}
+if {[alternates $dp(m1.l) [expr {$dp(m1.fingers) + 2}]]} {refuse "the input pair needs fingers of 0.26 um or longer"}
 # Refuse a resistor under 0.51 um. The generator draws its body 0.16 um shorter than l, and Magic wants 0.35 um of body.
-if {$dp(rc.l) < 0.51} {error "rc: l = $dp(rc.l) um leaves a body under 0.35 um"}
+if {$dp(rc.l) < 0.51} {refuse "rc: l = $dp(rc.l) um leaves a body under 0.35 um"}
 
 # set spacings
 set clear 0.7
+
+# Leave 2.4 um between the ring centre lines of the two n-wells. Each well reaches 0.265 um past
+# its ring, and wells on different nets need 1.27 um.
 set well_gap 2.4
 set line_pitch 0.8
 
@@ -792,6 +800,7 @@ foreach net {ibias pd} {
 pin vdd m1 [expr {$vdd_x0 + 1.0}] [expr {$vdd_top - 0.115}] [expr {$vdd_x0 + 2.0}] [expr {$vdd_top + 0.115}]
 pin vss m1 1.0 [expr {$nmos_ring_bottom - 0.115}] 2.0 [expr {$nmos_ring_bottom + 0.115}]
 
+# paint the tracks
 paint_tracks
 
 # write the layout
