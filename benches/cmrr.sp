@@ -11,6 +11,10 @@ cl out 0 2p
 vin inp 0 dc {vcm} ac 1
 vser inn out dc 0 ac 1
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 ac lin 1 1k 1k
 let cmrr_db = -db(v(out))

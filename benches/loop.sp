@@ -13,16 +13,20 @@ cl out 0 2p
 vprobe fb out dc 0 ac {vinj}
 iprobe 0 fb dc 0 ac {iinj}
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 * Inject a series voltage
-ac dec 50 10 1g
+ac dec 50 10 10g
 let tv = -v(out)/v(fb)
 
 * Inject a shunt current
 alterparam vinj=0
 alterparam iinj=1
 reset
-ac dec 50 10 1g
+ac dec 50 10 10g
 
 * Combine the two return ratios (Middlebrook's double injection)
 let ia = -i(vprobe)

@@ -8,6 +8,10 @@ ib ibias 0 {ibias}
 xdut vdd 0 inp out out ibias pd ota
 cl out 0 2p
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 op
 let idd_ua = -i(vdd)*1e6

@@ -8,6 +8,10 @@ ib ibias 0 {ibias}
 xdut vdd 0 inp out out ibias pd ota
 cl out 0 2p
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 ac lin 1 1k 1k
 let psrr_db = -db(v(out))

@@ -19,6 +19,10 @@ rf out inn {rbias}
 rb vb inn {rbias}
 vb vb 0 {vbias}
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 tran 1n 5u 0 1n
 meas tran rise_20 when v(out)=0.6 rise=1

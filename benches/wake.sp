@@ -20,6 +20,10 @@ xhigh vdd 0 inp out_high out_high ibias_high pd ota
 cl_high out_high 0 2p
 s_high out_high vdd pd 0 hold
 
+* Give every node a DC path, so that a node left floating by a layout fault still
+* has an operating point
+.option rshunt=1e12
+
 .control
 tran 1n 6u 0 2n
 meas tran final_low avg v(out_low) from=5.5u to=6u

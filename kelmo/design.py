@@ -37,7 +37,8 @@ RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MIN_L = 0.15
 MIN_W = {"pfet_01v8": 0.42, "nfet_01v8": 0.42}
 MIM_SIDE = (2.0, 30.0)
-MIN_RES_L = 0.5
+# The resistor generator draws a body 0.16 um shorter than l, and Magic's rule wants 0.35 um
+MIN_RES_L = 0.51
 
 
 @dataclass(frozen=True)

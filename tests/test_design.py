@@ -9,10 +9,11 @@ from spice import ROOT
 
 CASES = ROOT / "tests" / "cases"
 OTA = ROOT / "cells" / "ota" / "design.toml"
+GOOD = CASES / "design_good.toml"
 
 
-def test_reads_the_ota_design_point():
-    point = design.load(OTA)
+def test_reads_a_good_design_point():
+    point = design.load(GOOD)
     assert point.cell == "ota"
     assert point.vcm == pytest.approx(0.3)
     assert set(point.transistors) == set(design.TRANSISTORS)
@@ -39,22 +40,26 @@ def test_absent_file_fails(tmp_path):
     (("[device.m4]\nw = 5.0", "[device.m4]\nw = -5.0"), "must be above zero"),
     (("[device.m4]\nw = 5.0", "[device.m4]\nw = 0.41"), "under the kit's 0.42 um"),
     (("[device.m5]\nw = 5.0\nl = 1.0", "[device.m5]\nw = 5.0\nl = 0.14"), "under the kit's 0.15 um"),
-    (("[device.m7]\nw = 5.0\nl = 1.0\nfingers = 12", "[device.m7]\nw = 5.0\nl = 1.0\nfingers = 1.5"), "whole number"),
+    (("[device.m7]\nw = 5.0\nl = 1.0\nfingers = 16", "[device.m7]\nw = 5.0\nl = 1.0\nfingers = 1.5"), "whole number"),
+    (("[device.rc]\nw = 5.73\nl = 2.08", "[device.rc]\nw = 5.73\nl = 0.50"), "under 0.51 um"),
     (("[device.rc]\nw = 5.73", "[device.rc]\nw = 5.0"), "not one of the kit's widths"),
     (("[device.cc]\nw = 24.5", "[device.cc]\nw = 30.5"), "MiM side must lie within"),
     (("[device.m1]\nw = 5.0", "[device.m1]\nkind = \"nfet_01v8\"\nw = 5.0"), "kind must be pfet_01v8"),
     (("cell = \"ota\"", "cell = \"ota\"\ngain = 3"), "unknown key gain"),
 ])
 def test_values_out_of_range_fail(change, message):
-    text = OTA.read_text()
+    text = GOOD.read_text()
     assert change[0] in text
     with pytest.raises(design.DesignError, match=message):
         design.parse(text.replace(*change, 1), "case")
 
 
 def test_limits_just_inside_pass():
-    text = OTA.read_text().replace("[device.m4]\nw = 5.0", "[device.m4]\nw = 0.42", 1)
-    assert design.parse(text, "case").device("m4").w == pytest.approx(0.42)
+    text = GOOD.read_text().replace("[device.m4]\nw = 5.0", "[device.m4]\nw = 0.42", 1)
+    text = text.replace("[device.rc]\nw = 5.73\nl = 2.08", "[device.rc]\nw = 5.73\nl = 0.51", 1)
+    point = design.parse(text, "case")
+    assert point.device("m4").w == pytest.approx(0.42)
+    assert point.device("rc").l == pytest.approx(0.51)
 
 
 def test_netlist_follows_the_design_point():
@@ -82,7 +87,7 @@ def test_committed_netlist_is_the_written_one(monkeypatch):
 
 def test_junctions_of_two_fingers():
     # Two fingers of 5 um share the drain: one drain strip, two source strips
-    point = design.parse(OTA.read_text(), "case")
+    point = design.load(GOOD)
     sizes = emit._junctions(point.device("m8"))
     assert sizes["ad"] == pytest.approx(1 * 5 * 0.29)
     assert sizes["as"] == pytest.approx(2 * 5 * 0.29)
@@ -96,3 +101,7 @@ def test_layout_parameters_carry_every_size():
     for name, transistor in point.transistors.items():
         assert f"set dp({name}.fingers) {transistor.fingers}" in text
     assert f"set dp(rc.l) {point.device('rc').l:g}" in text
+
+
+def test_reads_the_ota_design_point():
+    assert design.load(OTA).cell == "ota"
