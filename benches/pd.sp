@@ -8,10 +8,6 @@ ib ibias 0 0
 xdut vdd 0 inp out out ibias pd ota
 cl out 0 2p
 
-* Give every node a DC path, so that a node left floating by a layout fault still
-* has an operating point
-.option rshunt=1e12
-
 .control
 op
 let idd_na = -i(vdd)*1e9

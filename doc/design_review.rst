@@ -38,17 +38,22 @@ Limits, errors and mode changes
      - medium-high
      - The loop bench unwraps the phase with ``cph()`` from 10 Hz and prints the margin signed.
        A wake that never settles prints the simulated length.
-     - Done for the bench: ``tests/test_loop_bench.py`` runs ``benches/loop.sp`` on a
-       behavioural loop whose margin is -4.97 degrees by the closed-form loop gain, and reads
-       -4.97, and on one of +59.99 degrees, which reads +59.99. The rc_open fault is planned
-       with the fault entries and stays open under ``kelmo:fault:rc_open``.
+     - Done. ``tests/test_loop_bench.py`` runs ``benches/loop.sp`` on a behavioural loop whose
+       margin is -4.97 degrees by the closed-form loop gain, and reads -4.97, and on one of
+       +59.99 degrees, which reads +59.99. The same test runs the wake bench on the unstable
+       loop, which reads the whole run of 5 us. In ``signoff run`` the rc_open fault reads
+       -24.6 to -28.6 degrees at every corner, with crossovers of 90 to 132 MHz, and
+       rc_open_wake reads 5 us at every corner.
    * - L3 m6_half_width is not caught
      - Halving W6 lowers gm6 by about 25% and the margin by about 7 degrees.
      - medium
      - Expected as a listed miss if it is not caught. kelmo predicts the patched design. The
        design is not weakened.
-     - Planned with the fault entries and kelmo's prediction. Open under
-       ``kelmo:fault:m6_half_width``.
+     - Run: the fault m6_half_width in ``signoff run`` keeps 57.3 degrees at ff_m40 and
+       66.2 dB at ff_125, so neither phase_margin nor dc_gain fails. Both entries are listed
+       misses under ``ota:faults:m6_half_width`` and ``ota:faults:m6_half_width_gain``. The
+       second stage runs at 80 uA here, not 60 uA, which leaves gm6 high enough with W6 halved.
+       kelmo's prediction of the patched design is planned with the sizing.
    * - L4 PTAT bias has no headroom
      - A pfet mirror, nfet and pnp stack needs 2.68 V at ss_m40.
      - high (second ring)
@@ -92,22 +97,23 @@ Budgets
      - gm1 falls to about 108 uS and Cc rises 14%, so the loop crosses at 13.9 MHz.
      - medium
      - Size at the worst corner of each row.
-     - The loop bench runs at all nine corners. The hand-sized point reads 17.2 MHz at ss_125 on
-       the schematic. kelmo's prediction there is planned with the sizing.
+     - The loop bench runs at all nine corners. The hand-sized point reads 16.66 MHz at ss_125
+       after extraction. kelmo's prediction there is planned with the sizing.
    * - B4 m6_half_width (as L3)
      - With W6 halved the margin stays at 62 degrees or more while the gain falls to 58.8 dB at
        ss_125.
      - medium
      - As L3.
-     - As L3.
+     - As L3. rc_shorted is caught at 54.1 degrees at ff_m40, by less than one degree.
    * - B5 Offset has no margin
      - 3 sigma is 9.7 mV against 10 mV.
      - low (stretch row)
      - Enlarge M3 and M4, add a Pelgrom model to kelmo.
      - The offset bench runs 40 samples in every sign-off. On this design point the pair
        dominates, so the pair was doubled to 40 um and the spread fell from 3.41 to 2.50 mV
-       (one sigma, schematic). ``make mc`` and the Pelgrom model are planned and stay open under
-       ``kelmo:bench:mc`` and ``kelmo:model:gmid_tables``.
+       (one sigma, schematic). After extraction the mean and 3 sigma span -7.48 to +6.60 mV.
+       ``make mc`` and the Pelgrom model are planned and stay open under ``kelmo:bench:mc``
+       and ``kelmo:model:gmid_tables``.
 
 Ordinary operation
 ------------------
@@ -130,8 +136,8 @@ Ordinary operation
      - A drawn Rc of (1 + CL/Cc)/gm6 does not match the all-pole model of Rc = 1/gm6.
      - high
      - Draw Rc = 1/gm6 at tt_27, and compute the residual zero at every corner.
-     - Done for the drawing: Rc is 1054 Ohm (res_xhigh_po, 5.73 um by 2.9 um), equal to 1/gm6
-       of 949 uS at tt_27 in an ngspice operating point of the follower. The comparison with
+     - Done for the drawing: Rc is 765 Ohm (res_xhigh_po, 5.73 um by 2.08 um), equal to 1/gm6
+       of 1.31 mS at tt_27 in an ngspice operating point of the follower. The comparison with
        kelmo's prediction is planned under ``kelmo:proof:prediction_errors``.
    * - O3 Reset fights the waking OTA (as L1)
      - An OTA with M6 on sinks about 1 mA through the reset gate.
@@ -175,7 +181,7 @@ Second reading
        is released, and the clocks start only after the OTA's wake time.
      - Not built yet. The rule stands in ``signoff/pending`` under
        ``kelmo:ring2:sequencer:bias_first``. The OTA part is measured: the wake bench settles
-       within 0.19 us at every corner on the schematic, under one half period at 2 MHz.
+       within 0.22 us at every corner after extraction, under one half period at 2 MHz.
    * - C2 Wake row reads zero for a late start
      - Precharge puts both integrators at VMID, inside the ideal range, so a modulator whose
        OTAs and clocks start 100 us late never leaves the range and reads a wake of about 0 us.
@@ -189,7 +195,8 @@ Second reading
      - The plan runs 1.62 V only at ff_125, while the PMOS pair has least headroom at ss_m40.
      - medium
      - Run ss_m40 at 1.62 V, as a corner of the OTA's own configuration.
-     - Run: ``signoff sim signoff/ota.toml loop --schematic --corner ss_m40 --at vdd=1.62``
-       reads 75.7 dB, 24.95 MHz and 69.5 degrees. M5 keeps 52 mV above VDSsat there (operating
-       point), because the pair's well is tied to the tail. The case is kept as the corner
-       ``ss_m40_1v62`` of ``signoff/ota.toml``.
+     - Run: ``signoff run signoff/ota.toml`` at the corner ``ss_m40_1v62``, which
+       ``signoff/ota.toml`` adds, reads 76.0 dB, 24.1 MHz and 69.8 degrees after extraction,
+       and every other binding row is met there. M5 keeps 52 mV above VDSsat (operating point
+       of the schematic), helped by the pair's well being tied to the tail. The other crossings
+       are not run yet and stay under ``kelmo:study:crossings``.

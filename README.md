@@ -36,20 +36,42 @@ With `pd` high, a PMOS switch pulls the bias node to vdd and an NMOS switch pull
 | M1, M2 | pfet_01v8 | 5 x 0.5 | 8 each |
 | M3, M4 | nfet_01v8 | 5 x 2 | 1 each |
 | M5 | pfet_01v8 | 5 x 1 | 5 |
-| M6 | nfet_01v8 | 6 x 0.5 | 4 |
-| M7 | pfet_01v8 | 5 x 1 | 12 |
+| M6 | nfet_01v8 | 6 x 0.5 | 6 |
+| M7 | pfet_01v8 | 5 x 1 | 16 |
 | M8 | pfet_01v8 | 5 x 1 | 2 |
 | power-down switches and inverter | pfet_01v8, nfet_01v8 | 1 x 0.5 (inverter NMOS 0.5 x 0.5) | 1 |
-| Rc | res_xhigh_po | 5.73 x 2.9 | |
+| Rc | res_xhigh_po | 5.73 x 2.08 | |
 | Cc | cap_mim_m3_1 | 24.5 x 24.5 | |
 
-The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+The tail M5 carries 25 uA and M7 80 uA. M7 was raised from the plan's 60 uA because the extracted OTA then kept only 56.9 degrees of phase margin at ff and 125 C. Rc is 765 Ohm, which is 1/gm6 at tt and 27 C (gm6 = 1.31 mS in an ngspice operating point of the follower). The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+
+The layout is placed in three rows. The input pair is a common centroid (ABBA over BAAB) with a dummy at each end, inside its own n-tap guard ring on the tail. M5, M7 and M8 are interdigitated in one diffusion with dummies inside the vdd n-tap ring. M3, M4 and M6 sit with their dummies and Rc inside the vss p-tap ring, and Cc is placed to the right of the rows. Each dummy is tied to the net of the diffusion it shares, so LVS drops it.
 
 ## Sign-off
 
 `signoff` is a tool this project needs, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of open items, which CI prints.
 
 `signoff run signoff/ota.toml` runs the kit's DRC, LVS and extraction on the layout, and then every bench on the extracted netlist at the nine locked corners and at one corner of the project's own, ss at -40 C and 1.62 V, where the input pair has the least headroom. The limits are locked in `signoff/ota.limits.toml`. To run one bench on the schematic while you design, use `signoff sim signoff/ota.toml loop --schematic`.
+
+### Results
+
+These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point, at the nine locked corners and ss_m40_1v62. Every binding row is met.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| dc_gain | at least 60 dB | 68.6 dB | ff_125 |
+| ugb | at least 15 MHz | 16.66 MHz | ss_125 |
+| phase_margin | at least 55 deg | 61.9 deg | ff_125 |
+| slew_rise | at least 10 V/us | 16.3 V/us | ss_125 |
+| slew_fall | at least 10 V/us | 15.5 V/us | ss_m40_1v62 |
+| wake_from_low | at most 2 us | 0.10 us | ss_m40_1v62 |
+| wake_from_high | at most 2 us | 0.22 us | ss_m40 |
+| supply_current | at most 200 uA | 115.7 uA | ff_125 |
+| offset_3sigma (stretch) | within 10 mV | -7.48 mV | tt_27, 40 samples |
+| cmrr_1k (stretch) | at least 60 dB | 66.4 dB | tt_27, sample 23 |
+| psrr_1k (stretch) | at least 60 dB | 68.1 dB | ss_m40_1v62 |
+| pd_current (stretch) | at most 100 nA | 1.0 nA | ff_125 |
+| area (stretch) | at most 20000 um2 | 2429 um2 | bounding box |
 
 ## Testbenches
 
@@ -67,6 +89,23 @@ The benches are plain ngspice decks in `benches/`. Each prints `name = number` l
 | pd | idd_na | `pd` high, bias source off |
 
 The loop bench combines a series-voltage and a shunt-current injection (Middlebrook's double injection), which keeps the real loading of the follower. It unwraps the phase from 10 Hz and prints the margin signed, so an unstable loop reads a negative margin and fails. The wake bench prints the whole simulated length when the output never settles or never reaches the follower's level, which fails the row.
+
+A bench gives every node a 1 TOhm path to ground (`.option rshunt`), so that a node left floating by a layout fault still has an operating point and the bench reads a figure instead of voiding the run. The pd bench has no such path, since it would add to the leakage it measures.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds and checks. Its first line says it is a deliberate test bug.
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 57.3 deg at ff_m40 |
+| m6_half_width_gain | the same patch | spec:dc_gain | missed: 66.2 dB at ff_125 |
+| rc_open | the via that joins Rc to Cc left out | spec:phase_margin | caught: -24.6 to -28.6 deg |
+| rc_open_wake | the same patch | spec:wake_from_high | caught: never settles (5 us) |
+| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | caught: 54.1 deg at ff_m40 |
+| mim_spacing | a second MiM plate 0.5 um from Cc | drc | caught: capm.2a |
+
+The two M6 faults are listed misses in `signoff/pending`. With 80 uA in the second stage, halving W6 leaves gm6 high enough for both rows, and the design is not weakened to catch them. rc_shorted is caught by less than one degree, so watch its margin when the sizing changes. The guard-ring fault waits for the project's own guard-ring rule.
 
 ## Tests
 
