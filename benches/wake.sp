@@ -1,14 +1,13 @@
 * OTA wake-up from power-down, unity-gain followers starting at vss and at vdd
 .param vcm=0.3 ibias=10u
-.param twake=1u tstop=6u
 .model hold sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
 
 vdd vdd 0 {vdd}
 vin inp 0 {vcm}
-vpd pd 0 pwl(0 {vdd} {twake} {vdd} {twake+1n} 0)
+vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 * The bias generator sleeps with the OTA, so its current starts with the wake
-ib ibias_low 0 pwl(0 0 {twake} 0 {twake+1n} {ibias})
-ib2 ibias_high 0 pwl(0 0 {twake} 0 {twake+1n} {ibias})
+ib ibias_low 0 pwl(0 0 1u 0 1.001u {ibias})
+ib2 ibias_high 0 pwl(0 0 1u 0 1.001u {ibias})
 
 * Follower held at vss until the wake
 xlow vdd 0 inp out_low out_low ibias_low pd ota

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work by three readers who hunted failures of
-ordinary operation, of limits and mode changes, and of budgets. A second reading of the plan
-added three cases on the wake sequence and the supply range (C1 to C3). This table carries
+Before any design work, the plan's design review hunted three kinds of failure: of ordinary
+operation, of limits and mode changes, and of budgets. A second reading of the plan added three
+cases on the wake sequence and the supply range (C1 to C3). This table carries
 each finding on, with the test or run that answers it and where that stands now. A test that
 belongs to a part not built yet is named as planned, and its row stays in ``signoff/pending``.
 

@@ -401,19 +401,9 @@ proc tie_to_ring {key wanted ring} {
 
 proc draw_row {name} {
     global rows
-    set kind [row_get $name kind]
-    set w [row_get $name w]
-    set l [row_get $name l]
-    set nf [row_get $name nf]
-    set cx [row_get $name cx]
-    set cy [row_get $name cy]
-    set top [row_get $name top]
-    set bottom [row_get $name bottom]
-    set strips [row_get $name strips]
-    set gates [row_get $name gates]
-    set order [row_get $name order]
-    set source [row_get $name source]
-    set ring [row_get $name ring]
+    foreach key {kind w l nf cx cy top bottom strips gates order source ring} {
+        set $key [row_get $name $key]
+    }
     set alternate [alternates $l $nf]
 
     # place the generated device
