@@ -109,4 +109,4 @@ The two M6 faults are listed misses in `signoff/pending`. With 80 uA in the seco
 
 ## Tests
 
-`make test` runs pytest. The tests read the design point, including a file with a size missing and a garbled file, both of which must fail, and compare the written netlist with the design point. They run the loop bench on a behavioural two-stage OTA whose margins are known from its closed-form loop gain, -4.97 and +59.99 degrees, and the bench must read each within 1 degree.
+`make test` runs pytest. The tests read the design point, including a file with a size missing and a garbled file, both of which must fail, and compare the written netlist with the design point. They run the loop bench on a behavioural two-stage OTA whose margins are known from its closed-form loop gain, -4.97 and +59.99 degrees, and the bench must read each within 1 degree. The other benches run on behavioural OTAs of known quiescent current, offset, common-mode and supply gains, and rising and falling slew limits, and each must read the value worked out in the test. The slew case is run with the two edges' limits in both orders, so a swapped edge fails.
