@@ -5,13 +5,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = cells/ota/design.toml
 
-.PHONY: all deps netlist layout signoff test clean
+.PHONY: all deps netlist layout signoff tables gp1-report pelgrom-report test clean
 
 all: deps netlist layout signoff
 
 # Install what is missing
 deps:
-	@$(PYTHON) -c "import kelmo.cli, pytest, sympy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	@$(PYTHON) -c "import kelmo.cli, numpy, pytest, sympy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 	@for tool in ngspice magic netgen klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
@@ -25,7 +25,19 @@ layout: netlist
 signoff: netlist layout
 	signoff run signoff/ota.toml
 
-test: deps
+# Sweep the kit's transistors into gm/ID tables at every locked corner
+tables: deps
+	$(PYTHON) -m kelmo.sweep --out build/tables
+
+# Fit the output conductance's power law and write its report
+gp1-report: tables
+	$(PYTHON) -m kelmo.gp1 --tables build/tables --report doc/gp1.rst
+
+# Fit the Pelgrom coefficients from the kit's mismatch models and write their report
+pelgrom-report: deps
+	$(PYTHON) -m kelmo.mismatch --out build/mismatch --report doc/pelgrom.rst
+
+test: deps tables
 	$(PYTHON) -m pytest -q
 
 clean:
