@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import amplifier, design, devices, emit, thesis
+from . import amplifier, design, devices, emit, tables, thesis
 
 
 def _emit(arguments):
@@ -22,9 +22,13 @@ def _value(value):
 
 def _predict(arguments):
     circuit = amplifier.load(arguments.design)
-    model = devices.Level1.load(arguments.cards)
-    figures = thesis.predict(circuit, model, arguments.corner)
-    print(f"# {circuit.name}: {model.description}, corner {arguments.corner}")
+    if arguments.cards:
+        model = devices.Level1.load(arguments.cards)
+    else:
+        model = tables.Tables(arguments.tables)
+    corner = arguments.corner or model.corners[0]
+    figures = thesis.predict(circuit, model, corner)
+    print(f"# {circuit.name}: {model.description}, corner {corner}")
     for figure in figures:
         line = f"{figure.name} = {_value(figure.value)}"
         if figure.unit:
@@ -50,8 +54,10 @@ def main(argv=None):
     writer.set_defaults(run=_emit)
     predictor = commands.add_parser("predict", help="print every figure of the constraint model for an amplifier")
     predictor.add_argument("design", help="amplifier description (TOML)")
-    predictor.add_argument("--cards", required=True, help="SPICE level-1 model cards")
-    predictor.add_argument("--corner", default="nominal")
+    source = predictor.add_mutually_exclusive_group(required=True)
+    source.add_argument("--cards", help="SPICE level-1 model cards")
+    source.add_argument("--tables", help="folder of the kit's gm/ID tables (make tables)")
+    predictor.add_argument("--corner", help="a corner of the model (the first one if not given)")
     predictor.set_defaults(run=_predict)
     arguments = parser.parse_args(argv)
 

@@ -280,7 +280,8 @@ def _point(model, amplifier, name, current, vds, corner):
 
 def _settle(model, amplifier, name, current, vds_of, corner):
     """Operating point of a device whose VDS depends on its own VGS."""
-    vds = 0.0
+    # Start at mid-supply, since a table device carries no current at VDS = 0
+    vds = (amplifier.vdd - amplifier.vss) / 2
     for _ in range(100):
         point = _point(model, amplifier, name, current, max(vds, 0.0), corner)
         following = vds_of(point.vgs)

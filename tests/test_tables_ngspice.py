@@ -1,0 +1,110 @@
+"""gm/ID tables against a direct simulation of one transistor."""
+
+import math
+import re
+import subprocess
+
+import pytest
+
+from kelmo.devices import Bias, Junction
+from kelmo.sweep import kit_library
+from kelmo.tables import Tables
+
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+FREQUENCY = 1e3
+
+
+def direct(folder, device, w_um, l_um, vgs, vds):
+    """ID, gm, gds and Cgg of one transistor at tt and 27 C, from an operating point and two AC runs."""
+    sign = 1 if device == "nfet_01v8" else -1
+    deck = f"""* {device} {w_um} x {l_um} um at VGS {vgs} V, VDS {vds} V
+.lib {kit_library()} tt
+.temp 27
+vd d 0 dc {sign * vds} ac 0
+vg g 0 dc {sign * vgs} ac 1
+xm d g 0 0 sky130_fd_pr__{device} w={w_um} l={l_um}
+.control
+set num_threads=1
+op
+let current = abs(i(vd))
+print current
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let gm = abs(real(i(vd)))
+let cgg = abs(imag(i(vg))) / (2 * pi * {FREQUENCY:g})
+print gm cgg
+alter vg ac=0
+alter vd ac=1
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let gds = abs(real(i(vd)))
+print gds
+.endc
+.end
+"""
+    (folder / ".spiceinit").write_text("set numdgt=10\n")
+    (folder / "direct.sp").write_text(deck)
+    print(f"running ngspice on {device} {w_um} x {l_um} um")
+    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    missing = {"current", "gm", "cgg", "gds"} - set(figures)
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(sorted(missing))}")
+    return figures
+
+
+def compare(tmp_path, device, w_um, l_um, vgs, vds):
+    simulated = direct(tmp_path, device, w_um, l_um, vgs, vds)
+    tables = Tables()
+    w, l = w_um * 1e-6, l_um * 1e-6
+    junction = Junction(w * 0.29e-6, w * 0.29e-6, 2 * (w + 0.29e-6), 2 * (w + 0.29e-6))
+    point = tables.point(device, Bias(w, l, simulated["current"], vds, 0.0, junction), "tt_27")
+    looked_up = {"gm": point.gm, "gds": point.gds, "cgg": point.cgs + point.cgd + point.cgb}
+    errors = {name: looked_up[name] / simulated[name] - 1 for name in looked_up}
+    print(f"{device} {w_um} x {l_um} um at {simulated['current'] * 1e6:.3f} uA, VDS {vds} V: VGS {point.vgs:.4f} V "
+          f"(direct {vgs} V), " + ", ".join(f"{name} {error:+.2%}" for name, error in errors.items()))
+    return point, errors
+
+
+# Widths and lengths off the grid (W = 10 um; L = 0.6 and 1 um around 0.7 um), in the model bin of W = 10 um
+@pytest.mark.parametrize("device, vgs, vds", [("nfet_01v8", 0.75, 0.9), ("pfet_01v8", 1.05, 0.6)])
+def test_one_point_off_the_grid(tmp_path, device, vgs, vds):
+    point, errors = compare(tmp_path, device, 8, 0.7, vgs, vds)
+    assert point.vgs == pytest.approx(vgs, abs=2e-3)
+    for name, error in errors.items():
+        assert abs(error) <= 0.02, f"{name} is {error:+.2%} off the direct simulation"
+
+
+# Listed miss kelmo:miss:tables_finger_width: 5 um fingers fall in another model bin than the
+# sweep's 10 um, and gds scaled by width reads 12% high
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss kelmo:miss:tables_finger_width")
+def test_five_micron_fingers(tmp_path):
+    _, errors = compare(tmp_path, "nfet_01v8", 5, 0.7, 0.75, 0.9)
+    assert all(abs(error) <= 0.02 for error in errors.values())
+
+
+# Listed miss kelmo:miss:tables_length_interpolation: between the grid's lengths gds follows the
+# cubic in log L to within about 3%
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss kelmo:miss:tables_length_interpolation")
+@pytest.mark.parametrize("l_um, vgs, vds", [(0.3, 0.7, 0.3), (3.0, 0.6, 1.2)])
+def test_gds_between_lengths(tmp_path, l_um, vgs, vds):
+    _, errors = compare(tmp_path, "nfet_01v8", 8, l_um, vgs, vds)
+    assert all(abs(error) <= 0.02 for error in errors.values())
+
+
+def test_drain_junction_matches_the_sweep():
+    # The table's Cdb was taken at 0.29 um diffusions; the junction parts must rebuild it
+    tables = Tables()
+    for device in ("nfet_01v8", "pfet_01v8"):
+        table = tables.table(device, "tt_27")
+        area, perimeter = 10e-6 * 0.29e-6, 2 * (10e-6 + 0.29e-6)
+        for index in (0, 9, 18):
+            vds = table.vds[index]
+            rebuilt = tables.junction(device, "tt_27", area, perimeter, 10e-6, vds)
+            swept = table.data["cdb"][0, 3, index, 0]
+            print(f"{device} Cdb at {vds:.1f} V: sweep {swept * 1e15:.4f} fF, junction parts {rebuilt * 1e15:.4f} fF")
+            assert rebuilt == pytest.approx(swept, rel=0.01)
