@@ -26,8 +26,11 @@ signoff: netlist layout
 	signoff run signoff/ota.toml
 
 # Sweep the kit's transistors into gm/ID tables at every locked corner
-tables: deps
+tables: build/tables/done
+
+build/tables/done: kelmo/sweep.py signoff/ota.limits.toml | deps
 	$(PYTHON) -m kelmo.sweep --out build/tables
+	touch $@
 
 # Fit the output conductance's power law and write its report
 gp1-report: tables
