@@ -139,8 +139,11 @@ def deck(device, corner, library):
 
 def read_raw(path):
     """Names and values of an ngspice binary raw file with one real plot."""
-    with open(path, "rb") as handle:
-        data = handle.read()
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except FileNotFoundError:
+        raise ModelError(f"ngspice wrote no {path}") from None
     marker = data.find(b"Binary:\n")
     if marker < 0:
         raise ModelError(f"{path}: not a binary raw file")
