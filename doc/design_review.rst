@@ -160,8 +160,12 @@ Ordinary operation
      - medium
      - Every loop bench holds the output at VCM. kelmo fits gds at each device's VDS.
      - Done for the benches: the follower's output sits at 0.30 V in the op and loop benches,
-       and M6 keeps VDS - VDSsat of 0.17 V at ff_125 (operating point, schematic). The fit is
-       planned under ``kelmo:model:gp1_fit``.
+       and M6 keeps VDS - VDSsat of 0.17 V at ff_125 (operating point, schematic). The GP1 fit
+       has a band of its own for 0.2 to 0.4 V (``doc/gp1.rst``). For the hand-sized M6 (36 um by
+       0.5 um at 80 uA, tt_27) the gm/ID tables give gds6 of 22.4 uS at 0.3 V and 10.2 uS at
+       0.9 V, a ratio of 2.2 and not three to six, and an ngspice operating point of the drawn
+       six fingers gives 22.9 and 10.3 uS. The finding's figures were not reproduced at this
+       size. The unit case with W6 halved is left to the sizing work.
 
 Second reading
 --------------
