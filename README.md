@@ -11,7 +11,10 @@ You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLa
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages that are missing, writes the netlist and the layout parameters, draws the layout into `build/ota/` and runs the sign-off |
-| `make test` | installs the Python packages that are missing and runs the tests |
+| `make test` | installs the Python packages that are missing, builds the gm/ID tables if they are not there and runs the tests |
+| `make tables` | sweeps the kit's transistors into gm/ID tables in `build/tables/` |
+| `make gp1-report` | fits the GP1 output-conductance law to the tables and writes `doc/gp1.rst` |
+| `make pelgrom-report` | fits the Pelgrom coefficients from the kit's mismatch models and writes `doc/pelgrom.rst` |
 
 `.ci/run` does the same from a clean clone and prints the open items at the end.
 
@@ -49,7 +52,7 @@ The layout is placed in three rows. The input pair is a common centroid (ABBA ov
 
 ## The constraint model
 
-`kelmo.thesis` codes the constraint model of the thesis's Chapter 3 for this two-stage OTA. It is plain Python with no simulator call. Each equation is a function of the quantities it names, and `predict` puts them together for one design point, one device model and one corner. A device model gives gm, gds, gmb, VGS, VT, VDSsat and the capacitances of one transistor at a bias. This release has one, `kelmo.devices.Level1`, which reads SPICE level-1 cards in the format of the thesis's Appendix C. The gm/ID tables of the kit will come behind the same interface.
+`kelmo.thesis` codes the constraint model of the thesis's Chapter 3 for this two-stage OTA. It is plain Python with no simulator call. Each equation is a function of the quantities it names, and `predict` puts them together for one design point, one device model and one corner. A device model gives gm, gds, gmb, VGS, VT, VDSsat and the capacitances of one transistor at a bias. Two are built in. `kelmo.devices.Level1` reads SPICE level-1 cards in the format of the thesis's Appendix C, and `kelmo.tables.Tables` looks up the kit's own nfet_01v8 and pfet_01v8 in gm/ID tables (see "The kit's transistors" below).
 
 To predict an amplifier, give its description and the model cards:
 
@@ -94,6 +97,88 @@ Eq 25 leaves out the channel-length term of the mirrors, so the circuit carries 
 | 59 | 2gm3 3go7 - gm6go5 | 2 gm3 go7 - gm6 go5, taken as a magnitude | the 3 is gm3's subscript printed twice, and a nodal solution of the circuit gives the same leading term |
 
 The two terms of eq 59 cancel where eq 24 holds with square-law devices, and eq 59 then reads infinite. `psrr_full_db` gives the same small-signal circuit with every term kept, and is the figure to trust near that point.
+
+## The kit's transistors
+
+### gm/ID tables
+
+`make tables` sweeps nfet_01v8 and pfet_01v8 of the kit at the nine locked corners and writes one table per device and corner into `build/tables/`. The tables are built from source on every machine and are never committed. Each sweep is one batch ngspice run on one thread in its own folder under `build/tables/runs/`, and the runs share the cores.
+
+| Axis | Grid |
+|---|---|
+| VGS | 0 to 1.8 V in 10 mV steps |
+| VDS | 0 to 1.8 V in 0.1 V steps |
+| VSB | 0 and 0.3 V |
+| L | 0.15, 0.25, 0.4, 0.6, 1, 1.5, 2.5 and 4 um |
+| W | 10 um, one finger, 0.29 um source and drain |
+| corner | the kit's corner library (tt, ss, ff) at -40, 27 and 125 C, named as in `signoff/ota.limits.toml` |
+
+Each table holds ID, gm, gds, gmb, VTH, VDSsat, Cgg, Cgs, Cgd and Cdb, read from the kit's BSIM4 model. Cgg is the model's intrinsic cgg plus the three overlaps, and the direct simulation below matches it within 0.5%. Cgs and Cgd include their overlaps. Cdb is the drain junction. A second sweep of three junction geometries separates the junction into its area, perimeter and gate-edge parts against reverse bias, so that the lookup can give Cdb and Csb for any drawn diffusion. PMOS voltages and currents are stored as magnitudes.
+
+The 18 tables took 12.9 s on the 8 cores of this machine and 36 s on two (`python3 -m kelmo.sweep --jobs 2` under `taskset` on two cores, commit 3272891).
+
+### Lookup
+
+`kelmo.tables.Tables` answers at any L, VGS, VDS and VSB inside the grid. It interpolates linearly in VGS, VDS and VSB. Across L it holds the current density and joins the answers at the two grid lengths on each side with a cubic in log L (on the log of the positive quantities). A point outside the grid is refused with its value and the grid's range, and is never extrapolated. A missing table names `make tables`, and a garbled table, a corner that is not in the lock or a kit that is not on this machine is refused with a message.
+
+| Question | Call |
+|---|---|
+| everything at a bias | `at_vgs(device, corner, l, vgs, vds, vsb)` |
+| everything at a current density | `at_current(device, corner, l, id_per_width, vds, vsb)` |
+| ID/W, gm/gds, fT, VDSsat and VGS at a gm/ID | `gm_id_answers(device, corner, l, gm_id, vds, vsb)` |
+| the constraint model's device interface | `point(device, bias, corner)` |
+
+At a gm/ID the lookup takes the strong-inversion side of the peak of gm/ID, and refuses a gm/ID above the peak. Widths scale linearly from the table's 10 um.
+
+To predict an amplifier on the kit's devices, name the tables instead of the model cards:
+
+    kelmo predict tests/cases/amplifier_sky130.toml --tables build/tables --corner ss_m40
+
+### Against a direct simulation
+
+`tests/test_tables_ngspice.py` simulates one transistor at tt and 27 C (an operating point and three AC runs at 1 kHz, so gm, gds, gmb and Cgg are the terminal values) and looks up the same current at the same VDS. W = 8 um and L = 0.7 um are off the grid. The limits are 2% on gm, gds, gmb and Cgg and 2 mV on VGS, VTH and VDSsat. In the two rows that are held to them, gmb was within 0.07%, VTH within 1.3 mV and VDSsat within 0.2 mV.
+
+| Device | Bias | gm | gds | Cgg | Result |
+|---|---|---|---|---|---|
+| nfet_01v8 8 x 0.7 um | VGS 0.75 V, VDS 0.9 V, 37.6 uA | +0.45% | +0.58% | +0.11% | met |
+| pfet_01v8 8 x 0.7 um | VSG 1.05 V, VSD 0.6 V, 3.0 uA | +0.35% | +1.97% | -0.10% | met, by 0.03% |
+| nfet_01v8 5 x 0.7 um | VGS 0.75 V, VDS 0.9 V | +2.87% | +11.7% | -0.50% | listed miss kelmo:miss:tables_finger_width |
+| nfet_01v8 8 x 0.3 um | VGS 0.7 V, VDS 0.3 V | +1.38% | -3.01% | +0.36% | listed miss kelmo:miss:tables_length_interpolation |
+| nfet_01v8 8 x 3 um | VGS 0.6 V, VDS 1.2 V | +0.28% | +2.70% | +0.04% | listed miss kelmo:miss:tables_length_interpolation |
+
+The figures come from `python3 -m pytest -s tests/test_tables_ngspice.py` at commit eb94d22. The lookup's VGS matched the direct one within 7 mV in every row.
+
+Two weaknesses are listed misses, kept as strict expected failures. The kit bins its models by finger width, and a 5 um finger (the hand-sized OTA's) lies in another bin than the sweep's 10 um, so the gds of a 5 um finger reads 12% high. Fingers of 7 um or more share the bin of the tables. Between grid lengths gds follows the cubic in log L to within about 3%. A trial lookup that held ID L instead of ID/W across lengths, run on the same points and not kept, did no better (3% to 4% on pfet_01v8 between 0.6 and 1 um).
+
+### GP1 output-conductance law
+
+`make gp1-report` fits the thesis's GP1 law (its Appendix B), g_d = k W^a L^b I_D^c with g_d in mS, I_D in mA and W and L in um, to the tables, and writes `doc/gp1.rst`. There is one law per device, corner and VDS band, and `kelmo.gp1.fit` and `kelmo.gp1.conductance` give it in code. The tables hold one width, so the width exponent follows from linear scaling at a fixed current density (a = 1 - c), and k, b and c are fitted by least squares on log g_d.
+
+The bands and the region in which each OTA device's error is judged are set in `cells/ota/regions.toml`, with the reason for each. The low band (0.2 to 0.4 V) holds M6 under the follower's output (design-review finding O5). A region is a range of L and of gm/ID in saturation at VSB = 0.
+
+| Device | Bands | Median error at tt_27 | Worst error, band and corner |
+|---|---|---|---|
+| M1, M2 | mid | 25% | +91%, mid, ss_125 |
+| M3, M4 | mid | 26% | +99%, mid, ff_125 |
+| M5 | low, mid | 60%, 36% | +223%, low, ff_m40 |
+| M6 | low, mid, high | 29%, 14%, 8% | +80%, mid, ff_125 |
+| M7 | low, mid, high | 60%, 36%, 14% | +223%, low, ff_m40 |
+| M8 | high | 14% | -45%, high, ff_125 |
+
+These figures come from `make gp1-report` (the run is named in `doc/gp1.rst`). One power law per band cannot follow the change of gds with VDS inside the band, and pfet_01v8 in the low band is the weakest fit, since its gds falls about eight times between 0.2 and 0.4 V just above VDSsat. Read gds from the tables where it decides a figure.
+
+### Mismatch
+
+`make pelgrom-report` fits the Pelgrom coefficients of both devices from the kit's own mismatch models at tt and 27 C, and writes `doc/pelgrom.rst` with every size, seed and residual. Each of five sizes (5 x 0.5 to 40 x 0.5 um) is one deck of 1000 instances with a fixed seed, since the kit draws each instance's threshold inside its subcircuit. The run checks that neighbouring instances are uncorrelated and stops otherwise. The coefficients are written to `build/mismatch/pelgrom.toml`, and `kelmo.mismatch.sigma_vt` and `sigma_vgs` read them.
+
+| Device | A_VT of a pair (mV um) | A_beta of a pair (% um) | Direct pairs at 10 x 1 um: predicted, simulated sigma of dVGS |
+|---|---|---|---|
+| nfet_01v8 | 5.21 | 0.042 | 1.647 mV, 1.606 mV (-2.5%, limit 10%) |
+| pfet_01v8 | 8.26 | 0.112 | 2.612 mV, 2.642 mV (+1.2%, limit 10%) |
+
+The figures come from `make pelgrom-report` at commit 1906917. The direct run is 500 pairs of diode-connected devices, each pair fed one current, so it measures VGS mismatch at equal currents and not the threshold that the fit used. The limit of 10% is three standard errors of the ratio (500 pairs and the fit's 5000 samples).
+
+The kit varies only the threshold of these devices, so A_beta is a by-product of the threshold draw and adds under 0.04% to sigma of dVGS at gm/ID = 5 /V. The kit's nfet_01v8 scales its threshold draw by a factor of W and L (1.16 at 5 x 0.5 um, 1.02 at 10 x 2 um), so its sigma follows 1/sqrt(WL) only to within -6% to +8% over the fitted sizes. The pfet_01v8 follows it to within 2%.
 
 ## Sign-off
 
@@ -163,3 +248,7 @@ The two M6 faults are listed misses in `signoff/pending`. With 80 uA in the seco
 The constraint model has its own tests. Each equation of `kelmo.thesis` is checked against a case worked by hand, with the arithmetic written in the test, and against the thesis's own numbers where they recompute (I5 = 323 uA, I7 = 663 uA, I1 = 161.5 uA, the power of 4.98 mW, the eq 24 ratio of its widths, gm5 and gm7). The thesis's slew rate does not recompute: its second term is 47.0 V/us, not 88 V/us, and the test holds the recomputed figure. Every function that picks a least or greatest runs with unequal inputs in both orders, and each validity limit (the dominant-pole ratio of 0.1, the 25 degree bound of eq 55, saturation in eqs 27 to 30) has a case just past it. Missing and garbled model cards and amplifier descriptions must fail with a message.
 
 Two second simulations check the device model and the operating point. `tests/test_level1_ngspice.py` holds the level-1 model's gm, gds, gmb, capacitances, VT and VDSsat to ngspice within 1 ppm at one NMOS and one PMOS point. `tests/test_thesis_ngspice.py` simulates the operating point of `tests/cases/amplifier_level1.toml` and holds node voltages, currents, gm and gds to the circuit within 10 ppm once the mirrors' channel-length term is put back. `tests/test_nodal.py` solves the small-signal circuit with sympy and holds eqs 35, 58 and 59 to its leading terms, and `psrr_full_db` to the whole solution.
+
+The device tables have tests of their own. The sweep's decks, raw files and table assembly are checked on made-up raw files whose values are set by hand, including the split of the junction into its area, perimeter and gate-edge parts, and a truncated or garbled raw file, a missing quantity, a corner outside the lock and the kit `nokit` must fail. The lookup runs on made-up tables whose quantities are linear in VGS, VDS and VSB and a power of L, so every answer is worked by hand. Each grid edge has a point just inside, which is answered, and one just outside, which is refused. A current with a leakage bump at low VGS and a gm/ID curve with two peaks each run with the greater one first and with the lesser one first. The direct simulations of one transistor are described under "Against a direct simulation".
+
+The GP1 fit must recover an exact power law on made-up tables, and the unit conversion is checked against the thesis's eq 20 worked by hand. Points just inside and just outside each band, length and gm/ID edge are kept and dropped, the median runs on odd and even counts, and the worst error and the worst corner are picked with unequal values in both orders. A missing table, a garbled or incomplete regions file and a band with no points must fail. The Pelgrom fit is checked by hand on made-up samples, and its second simulation of diode-connected pairs must agree within its stated tolerance, which has a case just inside and just outside it. A missing or garbled coefficient file and an ngspice run that fails or prints too few samples must fail.
