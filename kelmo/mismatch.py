@@ -20,7 +20,7 @@ import numpy
 from . import fields
 from .design import MIN_L, MIN_W
 from .devices import ModelError
-from .sweep import DEVICES, KIT, ROOT, kit_library, model_path, read_raw
+from .sweep import DEVICES, KIT, ROOT, cores, kit_library, model_path, read_raw
 
 COMMAND = "python3 -m kelmo.mismatch"
 TARGET = "make pelgrom-report"
@@ -406,7 +406,7 @@ def run(out, kit=KIT, jobs=None, devices=tuple(DEVICES), samples=SAMPLES, pairs=
     models = kit_models(kit)
     out = Path(out)
     runs = out / "runs"
-    workers = max(1, jobs or os.cpu_count() or 1)
+    workers = max(1, jobs or cores())
     seeds = {}
     for device in devices:
         for size in SIZES:
@@ -715,7 +715,7 @@ def main(argv=None):
     parser.add_argument("--out", default=str(COEFFICIENTS.parent))
     parser.add_argument("--report", help="reStructuredText report to write")
     parser.add_argument("--kit", default=KIT)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     parser.add_argument("--samples", type=int, default=SAMPLES, help="samples per fitted size")
     parser.add_argument("--pairs", type=int, default=PAIRS, help="pairs of the second simulation")
     arguments = parser.parse_args(argv)

@@ -74,6 +74,14 @@ def kit_library(kit=KIT, pdk_root=None):
     return library
 
 
+def cores():
+    """Cores this process may run on, which taskset or a container can make fewer than the machine's."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def vgs_grid():
     return numpy.round(numpy.arange(0, round(VMAX / VGS_STEP) + 1) * VGS_STEP, 6)
 
@@ -265,7 +273,7 @@ def run_one(device, corner, kit, library, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m kelmo.sweep", description="Sweep the kit's devices into gm/ID tables")
     parser.add_argument("--out", default=str(ROOT / "build" / "tables"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=cores())
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--device", action="append", choices=sorted(DEVICES))
     parser.add_argument("--corner", action="append")
