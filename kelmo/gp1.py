@@ -4,7 +4,6 @@ import argparse
 import datetime
 import math
 import shlex
-import subprocess
 import sys
 import time
 import tomllib
@@ -379,17 +378,6 @@ def o5_figures(tables, regions, corner=O5_CORNER):
 
 # Report
 
-def run_name():
-    """Short commit of the tree, and whether it has uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        return f"unknown, git failed ({error})"
-    name = commit.stdout.strip()
-    return f"{name} with uncommitted changes" if status.stdout.strip() else name
-
-
 def table(header, rows):
     """A simple reStructuredText table."""
     cells = [tuple(str(cell) for cell in header)] + [tuple(str(cell) for cell in row) for row in rows]
@@ -662,7 +650,7 @@ def main(argv=None):
           + ", " + ", ".join(f"{band} fit {value * 1e6:.2f}" for band, value in fitted.items()), flush=True)
     if arguments.report:
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-        text = report(fits, device_rows, vds_rows, o5, regions, run_name(), command, date, tables_note(arguments.tables, tables.corners))
+        text = report(fits, device_rows, vds_rows, o5, regions, fields.run_name(), command, date, tables_note(arguments.tables, tables.corners))
         Path(arguments.report).write_text(text)
         print(f"gp1: wrote {arguments.report}")
     print(f"gp1: done in {time.monotonic() - started:.1f} s", flush=True)

@@ -464,17 +464,6 @@ def run(out, kit=KIT, jobs=None, devices=tuple(DEVICES), samples=SAMPLES, pairs=
 
 # Coefficient file
 
-def run_name():
-    """Short commit of the tree, and whether it has uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        return f"unknown, git failed ({error})"
-    name = commit.stdout.strip()
-    return f"{name} with uncommitted changes" if status.stdout.strip() else name
-
-
 def write_coefficients(path, results, kit, run, command, date):
     lines = [
         f"# Pelgrom coefficients of a pair, written by {COMMAND}",
@@ -747,7 +736,7 @@ def main(argv=None):
               f" ({100 * check.deviation:+.1f} %, tolerance {100 * check.tolerance:.1f} %), {'pass' if check.passed else 'fail'}")
 
     # Write the coefficients and the report
-    run_label = run_name()
+    run_label = fields.run_name()
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     write_coefficients(out / "pelgrom.toml", results, arguments.kit, run_label, command, date)
     print(f"mismatch: wrote {out / 'pelgrom.toml'}")
