@@ -180,6 +180,10 @@ The figures come from `make pelgrom-report` at commit 1906917. The direct run is
 
 The kit varies only the threshold of these devices, so A_beta is a by-product of the threshold draw and adds under 0.04% to sigma of dVGS at gm/ID = 5 /V. The kit's nfet_01v8 scales its threshold draw by a factor of W and L (1.16 at 5 x 0.5 um, 1.02 at 10 x 2 um), so its sigma follows 1/sqrt(WL) only to within -6% to +8% over the fitted sizes. The pfet_01v8 follows it to within 2%.
 
+## Worked example
+
+`examples/thesis_0p8um/` rebuilds the thesis's own 0.8 um op-amp from the netlist and level-1 cards of its Appendix C, simulates it in ngspice as its Chapter 5 does, and sets kelmo's prediction and a recomputation of its section 4.3 beside the thesis's figures. Its README gives the table. With Rc = 1/gm6, kelmo's gain is within 0.4 dB and its unity-gain frequency within 3.5% of ngspice. Its phase margin is 6.5 degrees low and eq 56's single slew rate misses both edges, which are listed misses. The thesis's simulated margin and unity-gain frequency match the circuit with Rc = 1/gm6 and not its netlist as printed, which is unstable with Rc = 500 kOhm.
+
 ## Sign-off
 
 `signoff` is a tool this project needs, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of open items, which CI prints.
@@ -252,3 +256,5 @@ Two second simulations check the device model and the operating point. `tests/te
 The device tables have tests of their own. The sweep's decks, raw files and table assembly are checked on made-up raw files whose values are set by hand, including the split of the junction into its area, perimeter and gate-edge parts, and a truncated or garbled raw file, a missing quantity, a corner outside the lock and the kit `nokit` must fail. The lookup runs on made-up tables whose quantities are linear in VGS, VDS and VSB and a power of L, so every answer is worked by hand. Each grid edge has a point just inside, which is answered, and one just outside, which is refused. A current with a leakage bump at low VGS and a gm/ID curve with two peaks each run with the greater one first and with the lesser one first. The direct simulations of one transistor are described under "Against a direct simulation".
 
 The GP1 fit must recover an exact power law on made-up tables, and the unit conversion is checked against the thesis's eq 20 worked by hand. Points just inside and just outside each band, length and gm/ID edge are kept and dropped, the median runs on odd and even counts, and the worst error and the worst corner are picked with unequal values in both orders. A missing table, a garbled or incomplete regions file and a band with no points must fail. The Pelgrom fit is checked by hand on made-up samples, and its second simulation of diode-connected pairs must agree within its stated tolerance, which has a case just inside and just outside it. A missing or garbled coefficient file and an ngspice run that fails or prints too few samples must fail.
+
+The worked example has its own tests. The extraction of Appendix C runs on a committed excerpt of the reference copy and must give the committed fixtures exactly, and each of twelve garbled forms of a line (a node or value missing, a stray word, an undefined model or subcircuit, a name used twice) must fail with a message. The example's benches run on behavioural op-amps with the thesis's pins whose gain, margin, rejection, slew on each edge and ranges are worked by hand, with the unequal edges and limits in both orders. `tests/test_thesis_recompute.py` holds the recomputation of section 4.3 to arithmetic written in the test, and `tests/test_thesis_example.py` holds kelmo's prediction to ngspice as the example's README describes.
