@@ -1,10 +1,7 @@
 """Checked fields of input files."""
 
 import math
-import subprocess
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def read(path, what, error):
@@ -34,13 +31,3 @@ def number(table, key, where, error, low=None, above=None):
         raise error(f"{where}: {key} = {value} must be {low} or more")
     return float(value)
 
-
-def run_name():
-    """Short commit of the tree, and whether it has uncommitted changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError) as error:
-        return f"unknown, git failed ({error})"
-    name = commit.stdout.strip()
-    return f"{name} with uncommitted changes" if status.stdout.strip() else name

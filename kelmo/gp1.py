@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy
 
 from . import fields
+from .report import run_name, table
 from .devices import ModelError
 from .sweep import DEVICES, KIT, ROOT, table_name
 from .tables import TABLES, Tables
@@ -378,15 +379,6 @@ def o5_figures(tables, regions, corner=O5_CORNER):
 
 # Report
 
-def table(header, rows):
-    """A simple reStructuredText table."""
-    cells = [tuple(str(cell) for cell in header)] + [tuple(str(cell) for cell in row) for row in rows]
-    widths = [max(len(row[i]) for row in cells) for i in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, line(cells[0]), rule, *(line(row) for row in cells[1:]), rule]
-
-
 def _signed(value):
     """A fraction in whole percent with its sign, and 0 where it rounds to nothing."""
     rounded = round(100 * value)
@@ -650,7 +642,7 @@ def main(argv=None):
           + ", " + ", ".join(f"{band} fit {value * 1e6:.2f}" for band, value in fitted.items()), flush=True)
     if arguments.report:
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
-        text = report(fits, device_rows, vds_rows, o5, regions, fields.run_name(), command, date, tables_note(arguments.tables, tables.corners))
+        text = report(fits, device_rows, vds_rows, o5, regions, run_name(), command, date, tables_note(arguments.tables, tables.corners))
         Path(arguments.report).write_text(text)
         print(f"gp1: wrote {arguments.report}")
     print(f"gp1: done in {time.monotonic() - started:.1f} s", flush=True)

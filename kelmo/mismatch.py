@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy
 
 from . import fields
+from .report import run_name, table
 from .design import MIN_L, MIN_W
 from .devices import ModelError
 from .sweep import DEVICES, KIT, ROOT, cores, kit_library, model_path, read_raw
@@ -539,14 +540,6 @@ def sigma_vgs(device, w, l, gm_over_id, path=None):
 
 # Report
 
-def table(header_row, rows):
-    """A reStructuredText simple table."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header_row, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda cells: "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
-    return [rule, line(header_row), rule, *(line(row) for row in rows), rule]
-
-
 def report(results, kit, run, command, date, samples, pairs):
     """Text of the report in reStructuredText."""
     seeds = sorted([size.seed for result in results for size in result.sizes] + [result.check.seed for result in results])
@@ -736,7 +729,7 @@ def main(argv=None):
               f" ({100 * check.deviation:+.1f} %, tolerance {100 * check.tolerance:.1f} %), {'pass' if check.passed else 'fail'}")
 
     # Write the coefficients and the report
-    run_label = fields.run_name()
+    run_label = run_name()
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     write_coefficients(out / "pelgrom.toml", results, arguments.kit, run_label, command, date)
     print(f"mismatch: wrote {out / 'pelgrom.toml'}")

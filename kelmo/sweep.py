@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy
 
+from . import fields
 from .devices import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,10 +49,7 @@ class Corner:
 def locked_corners(lock=LOCK):
     """The corners of the locked limits, in their order."""
     try:
-        with open(lock, "rb") as handle:
-            limits = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ModelError(f"no locked limits at {lock}") from None
+        limits = tomllib.loads(fields.read(lock, "the locked limits", ModelError))
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{lock}: {error}") from None
     corners = []

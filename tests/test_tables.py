@@ -271,3 +271,8 @@ def test_predict_runs_on_the_tables(capsys):
     assert status == 0
     assert "corner ss_m40" in printed
     assert "gain_db = " in printed and "pm_deg = " in printed
+
+
+def test_missing_lock_fails(folder):
+    with pytest.raises(ModelError, match="cannot read the locked limits"):
+        Tables(folder, lock=folder / "no_lock.toml")

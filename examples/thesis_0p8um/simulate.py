@@ -15,7 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from kelmo.fields import run_name  # noqa: E402
+from kelmo.report import run_name  # noqa: E402
+from kelmo.sweep import cores  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 NETLIST = ROOT / "tests" / "fixtures" / "thesis_appendix_c.spice"
@@ -40,10 +41,6 @@ PRINTING = threading.Lock()
 
 class SimulationError(Exception):
     """An ngspice run that failed or left a figure out."""
-
-
-def cores():
-    return len(os.sched_getaffinity(0))
 
 
 def progress(line):
