@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = cells/ota/design.toml
 
-.PHONY: all deps netlist layout signoff tables gp1-report pelgrom-report test clean
+.PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean
 
 all: deps netlist layout signoff
 
@@ -25,12 +25,20 @@ layout: netlist
 signoff: netlist layout
 	signoff run signoff/ota.toml
 
-# Sweep the kit's transistors into gm/ID tables at every locked corner
-tables: build/tables/done
+# Sweep the kit's transistors into gm/ID tables at every locked corner, and the passives at every corner
+tables: build/tables/done build/tables/passives.toml
 
 build/tables/done: kelmo/sweep.py signoff/ota.limits.toml | deps
 	$(PYTHON) -m kelmo.sweep --out build/tables
 	touch $@
+
+build/tables/passives.toml: kelmo/passives.py kelmo/corners.py signoff/ota.toml signoff/ota.limits.toml | deps
+	$(PYTHON) -m kelmo.passives --out build/tables
+
+# Size the OTA into build/ota, and check that the committed design point is the one kelmo writes
+size: tables
+	$(PYTHON) -m kelmo.cli size cells/ota/sizing.toml --design build/ota/design.toml --prediction build/ota/prediction.csv
+	cmp build/ota/design.toml $(DESIGN)
 
 # Fit the output conductance's power law and write its report
 gp1-report: tables

@@ -293,8 +293,12 @@ def _settle(model, amplifier, name, current, vds_of, corner):
     raise ModelError(f"{name}: the bias did not settle in 100 steps")
 
 
-def predict(amplifier, model, corner):
-    """Every figure of the constraint model for one design point at one corner."""
+def predict(amplifier, model, corner, currents=None, extra=None):
+    """Every figure of the constraint model for one design point at one corner.
+
+    currents, where given, are I5 and I7 in place of eq 25's mirror ratios. extra holds
+    capacitances in F added to C1, CTL and C2 (keys c1, ctl, c2), such as a layout's wiring.
+    """
     for name in DEVICES:
         polarity = model.polarity(amplifier.devices[name].model)
         if polarity != POLARITY[name]:
@@ -307,7 +311,11 @@ def predict(amplifier, model, corner):
         figures.append(Figure(name, value, unit, equation, note))
 
     # Currents, power, area and the offset condition
-    i5, i7 = branch_currents(amplifier.ibias, *size["m5"], *size["m7"], *size["m8"])
+    i5, i7 = currents or branch_currents(amplifier.ibias, *size["m5"], *size["m7"], *size["m8"])
+    extra = extra or {}
+    unknown = sorted(set(extra) - {"c1", "ctl", "c2"})
+    if unknown:
+        raise ModelError(f"no node {', '.join(unknown)} to add a capacitance to")
     i1 = pair_current(i5)
     add("i5_ua", i5 * 1e6, "uA", "25")
     add("i7_ua", i7 * 1e6, "uA", "25")
@@ -356,9 +364,9 @@ def predict(amplifier, model, corner):
     # Gain and node capacitances
     av = gain(m1.gm, m1.gds, m4.gds, m6.gm, m6.gds, m7.gds)
     add("gain_db", 20 * math.log10(av), "dB", "35")
-    c1 = gate_capacitance_m6(m6.cgs, m1.cdb, m4.cdb, m1.cgd, m4.cgd)
-    ctl = output_capacitance(amplifier.cl, m6.cdb, m7.cdb, m6.cgd, m7.cgd)
-    c2 = mirror_capacitance(m3.cgs, m4.cgs, m1.cdb, m3.cdb, m1.cgd)
+    c1 = gate_capacitance_m6(m6.cgs, m1.cdb, m4.cdb, m1.cgd, m4.cgd) + extra.get("c1", 0.0)
+    ctl = output_capacitance(amplifier.cl, m6.cdb, m7.cdb, m6.cgd, m7.cgd) + extra.get("ctl", 0.0)
+    c2 = mirror_capacitance(m3.cgs, m4.cgs, m1.cdb, m3.cdb, m1.cgd) + extra.get("c2", 0.0)
     add("c1_ff", c1 * 1e15, "fF", "38")
     add("ctl_ff", ctl * 1e15, "fF", "39")
     add("c2_ff", c2 * 1e15, "fF", "41")

@@ -1,0 +1,376 @@
+"""Prediction of the SKY130 OTA from its design point."""
+
+import math
+from dataclasses import dataclass, replace
+
+from . import amplifier, emit, thesis
+from .devices import Bias, Junction, ModelError
+
+UM = 1e-6
+SIGNAL_ROWS = ("dc_gain", "ugb", "phase_margin", "slew_rise", "slew_fall", "wake_from_low", "wake_from_high",
+               "supply_current", "offset_3sigma", "cmrr_1k", "psrr_1k", "pd_current")
+
+# Bias conditions of eqs 27 to 30 that the sizing holds, with the figure of each
+MARGINS = ("margin_m1_v", "margin_m5_v", "margin_m6_v", "margin_m7_v")
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """The benches' operating conditions, in SI units."""
+
+    cl: float
+    vcm: float
+    ibias: float
+    vcm_range: tuple
+    out_min: float
+    out_headroom: float
+    slew_cin: float
+    slew_cf: float
+    slew_from: float
+    slew_to: float
+    wake_band: float
+    avt_n: float
+    avt_p: float
+
+
+@dataclass(frozen=True)
+class Figure:
+    value: float
+    unit: str
+
+
+def _junction(transistor):
+    sizes = emit._junctions(transistor)
+    return Junction(sizes["ad"] * UM * UM, sizes["as"] * UM * UM, sizes["pd"] * UM, sizes["ps"] * UM)
+
+
+def transistors(point):
+    """The eight devices of the constraint model, fingers joined into one width."""
+    return {name: amplifier.Transistor(point.transistors[name].kind, point.transistors[name].total_width * UM,
+                                       point.transistors[name].l * UM, _junction(point.transistors[name]))
+            for name in amplifier.DEVICES}
+
+
+def base_amplifier(point, conditions, corner):
+    devices = transistors(point)
+    vdd = corner.vdd
+    return amplifier.Amplifier(
+        name=point.cell, source=point.source, vdd=vdd, vss=0.0, vcm=conditions.vcm,
+        vcm_range=conditions.vcm_range, vout=conditions.vcm, swing=(conditions.out_min, vdd - conditions.out_headroom),
+        ibias=conditions.ibias, cl=conditions.cl, cc=1e-12, rc=None, overdrive_min=0.0, area=(0.0, 0.0, 0.0),
+        devices=devices)
+
+
+def loop(gain, poles, tau):
+    """Crossing (rad/s) and phase margin (deg) of the thesis's four poles and residual zero, with the mirror's zero.
+
+    A mirror load passes half the signal around its pole, which leaves a zero at twice the
+    mirror pole (p3). The thesis drops it, and it is worth 4 to 6 degrees here.
+    """
+    mirror_zero = 2 * poles[2]
+
+    def magnitude(omega):
+        return thesis.magnitude(omega, gain, poles, tau) * math.hypot(1, omega / mirror_zero)
+
+    if gain <= 1:
+        raise ModelError(f"the open-loop gain is {gain:.3g}, so the loop gain never reaches 1")
+    low, high = poles[0] * 1e-3, max(poles) * 10
+    if tau:
+        high = max(high, 10 / abs(tau))
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if magnitude(middle) >= 1:
+            low = middle
+        else:
+            high = middle
+    crossing = math.sqrt(low * high)
+    return crossing, thesis.phase_margin(crossing, poles, tau) + math.degrees(math.atan(crossing / mirror_zero))
+
+
+class Remembered:
+    """Tables that keep every operating point they have given."""
+
+    def __init__(self, tables):
+        self.tables = tables
+        self.points = {}
+
+    def __getattr__(self, name):
+        return getattr(self.tables, name)
+
+    def point(self, device, bias, corner):
+        key = (device, bias, corner)
+        if key not in self.points:
+            self.points[key] = self.tables.point(device, bias, corner)
+        return self.points[key]
+
+
+class Model:
+    """The OTA's figures at one corner, from the tables, the passives and the layout's wiring."""
+
+    def __init__(self, tables, passives, parasitics, conditions):
+        self.tables = Remembered(tables)
+        self.passives = passives
+        self.parasitics = parasitics
+        self.conditions = conditions
+        self._lookups = {}
+
+    # Table lookups of one device, kept for the search's many repeats
+
+    def _current_at(self, device, corner, vgs, vds):
+        """Drain current of a design device at a gate-source voltage."""
+        key = ("vgs", device.model, device.l, corner, vgs, vds)
+        if key not in self._lookups:
+            self._lookups[key] = self.tables.at_vgs(device.model, corner, device.l, vgs, vds)
+        values = self._lookups[key]
+        table = self.tables.table(device.model, corner)
+        return values["id"] * device.w / table.width, values
+
+    def _point(self, name, device, corner, current, vds):
+        key = ("point", device, corner, current, vds)
+        if key not in self._lookups:
+            try:
+                self._lookups[key] = self.tables.point(device.model, Bias(device.w, device.l, current, vds, 0.0,
+                                                                          device.junction), corner)
+            except ModelError as error:
+                raise ModelError(f"{name}: {error}") from None
+        return self._lookups[key]
+
+    def _diode(self, name, device, corner, current, vdd):
+        """VGS of a diode-connected device, whose VDS is its own VGS."""
+        vds = vdd / 2
+        for _ in range(60):
+            point = self._point(name, device, corner, current, vds)
+            if abs(point.vgs - vds) < 1e-7:
+                return point
+            vds = point.vgs
+        raise ModelError(f"{name}: the diode's bias did not settle")
+
+    # Bias of the whole amplifier
+
+    def bias(self, devices, corner, vdd):
+        """Currents of the mirror from M8's VSG at each device's own VSD, and the points of the first stage."""
+        conditions = self.conditions
+        m8 = self._diode("m8", devices["m8"], corner, conditions.ibias, vdd)
+        i7, _ = self._current_at(devices["m7"], corner, m8.vgs, vdd - conditions.vcm)
+        i5 = conditions.ibias * devices["m5"].w / devices["m8"].w
+        for _ in range(40):
+            m3 = self._diode("m3", devices["m3"], corner, i5 / 2, vdd)
+            vds1 = None
+            vsg1 = 0.8
+            for _ in range(60):
+                vds1 = conditions.vcm + vsg1 - m3.vgs
+                if vds1 <= 0:
+                    raise ModelError(f"m1: VSD would be {vds1:.3g} V at the input common mode")
+                m1 = self._point("m1", devices["m1"], corner, i5 / 2, vds1)
+                if abs(m1.vgs - vsg1) < 1e-7:
+                    break
+                vsg1 = m1.vgs
+            vds5 = vdd - conditions.vcm - m1.vgs
+            if vds5 <= 0:
+                raise ModelError(f"m5: VSD would be {vds5:.3g} V at the input common mode")
+            following, _ = self._current_at(devices["m5"], corner, m8.vgs, vds5)
+            if abs(following - i5) < 1e-12:
+                break
+            i5 = following
+        return {"m8": m8, "m3": m3, "m1": m1, "i5": i5, "i7": i7, "vds1": vds1}
+
+    # Figures at one corner
+
+    def predict(self, point, corner):
+        """Every figure of the OTA at one corner of kelmo.corners."""
+        conditions = self.conditions
+        devices = transistors(point)
+        vdd = corner.vdd
+        table_corner = corner.devices
+        bias = self.bias(devices, table_corner, vdd)
+        i5, i7, m1 = bias["i5"], bias["i7"], bias["m1"]
+
+        # Passives at the corner, and the layout's wiring
+        cc_drawn = self.passives.capacitance(point.passives["cc"].w, point.passives["cc"].l, corner)
+        rc = self.passives.resistance(point.passives["rc"].w, point.passives["rc"].l, corner)
+        wiring = self.parasitics.extra(point, self.tables, table_corner, vdd, conditions.vcm)
+        cc = cc_drawn + wiring["cc"]
+
+        # In the follower the inverting input is the output, so M1's gate loads it
+        follower_input = m1.cgs + m1.cgd + m1.cgb
+        circuit = replace(base_amplifier(point, conditions, corner), cc=cc, rc=rc)
+        extra = {"c1": wiring["c1"], "ctl": wiring["ctl"] + wiring["inn"] + follower_input, "c2": wiring["c2"]}
+        figures = {figure.name: figure for figure in thesis.predict(circuit, self.tables, table_corner, (i5, i7), extra)}
+
+        def value(name):
+            figure = figures[name].value
+            if not isinstance(figure, (int, float)) or figure is None or not math.isfinite(figure):
+                raise ModelError(f"{name} has no value at {corner.name}: {figures[name].note}")
+            return figure
+
+        result = {f"model.{name}": Figure(figure.value, figure.unit) for name, figure in figures.items()
+                  if isinstance(figure.value, (int, float)) and figure.value is not None}
+        result["model.cc_ff"] = Figure(cc * 1e15, "fF")
+        result["model.cc_wiring_ff"] = Figure(wiring["cc"] * 1e15, "fF")
+        result["model.rc_ohm"] = Figure(rc, "Ohm")
+        result["model.vsg8_v"] = Figure(bias["m8"].vgs, "V")
+
+        # Rows of the specification
+        result["dc_gain"] = Figure(value("gain_db"), "dB")
+        poles = [2 * math.pi * value(f"p{index}_hz") for index in (1, 2, 3, 4)]
+        zero = value("zero_hz")
+        tau = 1 / (2 * math.pi * zero) if math.isfinite(zero) else 0.0
+        crossing, margin = loop(10 ** (value("gain_db") / 20), poles, tau)
+        result["ugb"] = Figure(crossing / (2 * math.pi) * 1e-6, "MHz")
+        result["phase_margin"] = Figure(margin, "deg")
+        result["supply_current"] = Figure((conditions.ibias + i5 + i7) * 1e6, "uA")
+        rise, fall = self.slew(devices, table_corner, bias, cc, wiring, crossing / (2 * math.pi), value("ctl_ff") * 1e-15)
+        result["slew_rise"] = Figure(rise, "V/us")
+        result["slew_fall"] = Figure(fall, "V/us")
+        low, high = self.wake(devices, table_corner, vdd, bias, cc, value("c1_ff") * 1e-15, value("ctl_ff") * 1e-15,
+                              crossing / (2 * math.pi), wiring)
+        result["wake_from_low"] = Figure(low, "us")
+        result["wake_from_high"] = Figure(high, "us")
+        result["offset_3sigma"] = Figure(self.offset(devices, table_corner, vdd, bias) * 1e3, "mV")
+        result["cmrr_1k"] = Figure(value("cmrr_db"), "dB")
+        result["psrr_1k"] = Figure(value("psrr_full_db"), "dB")
+        result["pd_current"] = Figure(self.pd_current(point, devices, table_corner, vdd) * 1e9, "nA")
+        return result
+
+    # Slew of the capacitive inverting bench
+
+    def slew(self, devices, corner, bias, cc, wiring, ugb_hz, ctl):
+        """Rising and falling rates between the bench's 20% and 80% points, in V/us.
+
+        The rise is held by I5 into Cc or by I7 into Cc and the load (eq 56), the fall by I5 into
+        Cc and a share of the tail node, which moves with the inverting input at the feedback
+        factor. That split follows the hand-sized OTA's slew runs at tt_27, whose rise matched
+        I5/Cc (19.2 V/us) and whose fall was 6% slower. Slewing hands over to linear settling
+        once the error falls to the slew rate times the closed loop's time constant.
+        """
+        conditions = self.conditions
+        m1 = bias["m1"]
+        input_capacitance = m1.cgs + m1.cgd + m1.cgb + wiring["inn"]
+        feedback = conditions.slew_cf / (conditions.slew_cf + conditions.slew_cin + input_capacitance)
+        network = conditions.slew_cf * (1 - feedback)
+        load = ctl - wiring["inn"] - (m1.cgs + m1.cgd + m1.cgb) + network
+        tail = wiring["tail"] + 2 * m1.csb + self.tables.junction(
+            devices["m5"].model, corner, devices["m5"].junction.drain_area, devices["m5"].junction.drain_perimeter,
+            devices["m5"].w, conditions.vcm + m1.vgs)
+        i5, i7 = bias["i5"], bias["i7"]
+
+        rise = thesis.slew_rate(i5 / 2, i7, cc, load)
+        fall = i5 / (cc + tail * feedback)
+        tau = 1 / (2 * math.pi * ugb_hz * feedback)
+        step = conditions.slew_to - conditions.slew_from
+        full = step / 0.6
+
+        def measured(rate):
+            # Error at which slewing ends, then the time between the 20% and 80% points
+            handover = rate * tau
+            start, stop = 0.2 * full, 0.8 * full
+            if full - handover >= stop:
+                return rate
+            ends = max(full - handover, start)
+            slewing = (ends - start) / rate
+            settling = tau * math.log((full - ends) / (full - stop))
+            return step / (slewing + settling)
+
+        return measured(rise) * 1e-6, measured(fall) * 1e-6
+
+    # Wake from power-down
+
+    def wake(self, devices, corner, vdd, bias, cc, c1, ctl, ugb_hz, wiring):
+        """Time from pd falling to the follower's output within its band, from vss and from vdd, in us.
+
+        The bias current first charges the gates of M5, M7 and M8 to M8's VSG, and the mirror's
+        currents rise with it. From vss the output is then lifted by I7; from vdd the first stage
+        turns M6 on and the output falls at I5/Cc. Linear settling with the loop's time constant
+        follows in both cases.
+        """
+        conditions = self.conditions
+        m8 = bias["m8"]
+        steps = 40
+        times, vsg = [0.0], [0.0]
+        charge_capacitance = wiring["ibias"]
+        elapsed = 0.0
+        previous = None
+        for index in range(1, steps + 1):
+            level = m8.vgs * index / steps
+            gate = 0.0
+            for name, vds in (("m5", vdd - conditions.vcm - bias["m1"].vgs), ("m7", vdd - conditions.vcm), ("m8", level)):
+                _, values = self._current_at(devices[name], corner, level, max(vds, level if name == "m8" else vds))
+                gate += values["cgg"] * devices[name].w / self.tables.table(devices[name].model, corner).width
+            current, _ = self._current_at(devices["m8"], corner, level, level)
+            drive = conditions.ibias - current
+            if previous is not None:
+                # Charge the step's capacitance with the mean of the currents at its ends
+                mean = (drive + previous) / 2
+                if mean <= 0:
+                    break
+                elapsed += (gate + charge_capacitance) * (m8.vgs / steps) / mean
+                times.append(elapsed)
+                vsg.append(level)
+            previous = drive
+
+        # The mirror's currents follow M8's; the last step's tail is an exponential of C/gm8
+        share = [self._current_at(devices["m8"], corner, level, level)[0] / conditions.ibias if level else 0.0
+                 for level in vsg]
+
+        def charge_time(rate_current, capacitance, swing):
+            """Time for current * share(t) to move a capacitance through a swing."""
+            moved = 0.0
+            for k in range(1, len(times)):
+                mean = (share[k] + share[k - 1]) / 2 * rate_current
+                step = mean * (times[k] - times[k - 1]) / capacitance
+                if moved + step >= swing:
+                    return times[k - 1] + (swing - moved) * capacitance / mean
+                moved += step
+            return times[-1] + (swing - moved) * capacitance / rate_current
+
+        tau = 1 / (2 * math.pi * ugb_hz)
+        band = conditions.wake_band * conditions.vcm
+        i5, i7 = bias["i5"], bias["i7"]
+
+        # From vss: I7 lifts the load and Cc
+        low_rate = i7 / (ctl + cc)
+        low = charge_time(i7, ctl + cc, conditions.vcm) + tau * math.log(max(low_rate * tau, band) / band)
+
+        # From vdd: I5 raises M6's gate, then slews the output down through Cc
+        m6_gate = self._point("m6", devices["m6"], corner, i7, conditions.vcm).vgs
+        swing_capacitance = c1 + cc * ctl / (cc + ctl)
+        high_rate = i5 / cc
+        equivalent = m6_gate * swing_capacitance / cc + (vdd - conditions.vcm)
+        high = charge_time(i5, cc, equivalent) + tau * math.log(max(high_rate * tau, band) / band)
+        return low * 1e6, high * 1e6
+
+    # Offset from mismatch and from the mirror's unequal drains
+
+    def offset(self, devices, corner, vdd, bias):
+        """Mean plus three sigma of the follower's offset, in V."""
+        conditions = self.conditions
+        m1, m3, i5 = bias["m1"], bias["m3"], bias["i5"]
+        m6 = self._point("m6", devices["m6"], corner, bias["i7"], conditions.vcm)
+        m4 = self._point("m4", devices["m4"], corner, i5 / 2, m6.vgs)
+        systematic = (m1.gds + m4.gds) * (m6.vgs - m3.vgs) / m1.gm
+        pair = conditions.avt_p ** 2 / (devices["m1"].w * devices["m1"].l)
+        mirror = (m3.gm / m1.gm) ** 2 * conditions.avt_n ** 2 / (devices["m3"].w * devices["m3"].l)
+        sigma = math.sqrt(2 * pair + 2 * mirror)
+        return abs(systematic) + 3 * sigma
+
+    # Supply current with pd high
+
+    def pd_current(self, point, devices, corner, vdd):
+        """Leakage of the off devices from vdd, in A: the inverter's PMOS and the mirror's outputs at half supply."""
+        inverter = point.transistors["inv_p"]
+        inverter_device = amplifier.Transistor(inverter.kind, inverter.total_width * UM, inverter.l * UM, None)
+        leakage, _ = self._current_at(inverter_device, corner, 0.0, vdd)
+        for name in ("m5", "m7"):
+            current, _ = self._current_at(devices[name], corner, 0.0, vdd / 2)
+            leakage += current
+        return leakage
+
+
+def footprint(point):
+    """Drawn area of the devices in um2: fingers at their pitch and Cc's plate."""
+    total = 0.0
+    for transistor in point.transistors.values():
+        total += transistor.fingers * (max(transistor.l, 0.185) + 0.29) * (transistor.w + 1.0)
+    cc = point.passives["cc"]
+    rc = point.passives["rc"]
+    return total + (cc.w + 1.0) * (cc.l + 1.0) + (rc.w + 1.0) * (rc.l + 4.0)

@@ -1,0 +1,264 @@
+"""Layout parasitics of the OTA, from an extracted netlist."""
+
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from . import design, emit, fields, ota
+from .devices import ModelError, spice_number as number
+
+# Nets of the OTA and the supplies, whose wiring does not scale with the devices
+NETS = ("vdd", "vss", "inp", "inn", "out", "ibias", "pd", "pdb", "tail", "mir", "n1", "z")
+SUPPLIES = ("vdd", "vss")
+KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}
+
+# Which node of the constraint model each wiring capacitance joins. Capacitance between out
+# and z, or between n1 and out, lies across Cc; between n1 and z it lies across Rc, which has
+# no node of its own in the model, so it is left out.
+ACROSS_CC = ({"out", "z"}, {"n1", "out"})
+ACROSS_RC = ({"n1", "z"},)
+NODES = {"n1": "c1", "out": "ctl", "mir": "c2", "inn": "inn", "tail": "tail", "ibias": "ibias"}
+
+
+def _net(name):
+    """The net of a node name, with the pieces of a resistance extraction joined."""
+    base = name.split("__", 1)[0].lower()
+    return base
+
+
+def read_extracted(path):
+    """Wiring capacitances (F, by pair of nets) and the diffusions of every transistor of an extracted netlist."""
+    text = fields.read(path, "the extracted netlist", ModelError)
+    capacitance = {}
+    diffusion = {}
+    inside = False
+    seen_devices = 0
+    for number_, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head.startswith("."):
+            continue
+        if head.startswith("c"):
+            if len(words) < 4:
+                raise ModelError(f"{path}:{number_}: a capacitor needs two nodes and a value: {line}")
+            first, second = _net(words[1]), _net(words[2])
+            try:
+                value = number(words[3])
+            except ModelError:
+                raise ModelError(f"{path}:{number_}: {words[3]!r} is not a capacitance") from None
+            if first != second:
+                key = tuple(sorted((first, second)))
+                capacitance[key] = capacitance.get(key, 0.0) + value
+        elif head.startswith("x"):
+            model = next((word for word in words[1:] if word.startswith(emit.KIT)), None)
+            if model is None:
+                raise ModelError(f"{path}:{number_}: no kit device in {line}")
+            kind = model[len(emit.KIT):]
+            if kind not in KINDS:
+                continue
+            nodes = [_net(word) for word in words[1:5]]
+            sizes = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                try:
+                    sizes[key.lower()] = number(value)
+                except ModelError:
+                    raise ModelError(f"{path}:{number_}: {word!r} is not a size") from None
+            missing = [key for key in ("ad", "as", "pd", "ps") if key not in sizes]
+            if missing:
+                raise ModelError(f"{path}:{number_}: no {', '.join(missing)} in {line}")
+            for node, area, perimeter in ((nodes[0], sizes["ad"], sizes["pd"]), (nodes[2], sizes["as"], sizes["ps"])):
+                key = (node, KINDS[kind])
+                total = diffusion.get(key, (0.0, 0.0))
+                diffusion[key] = (total[0] + area, total[1] + perimeter)
+            seen_devices += 1
+        elif head.startswith(("r", "m", "d", "q", "l", "v", "i", "e", "g", "f", "h", "b")):
+            continue
+        else:
+            raise ModelError(f"{path}:{number_}: an unknown line: {line}")
+    if not seen_devices:
+        raise ModelError(f"{path}: no transistor of the kit")
+    return capacitance, diffusion
+
+
+def drawn_diffusion(point):
+    """Diffusions (um2, um) that the design point's netlist gives each net, by device kind."""
+    diffusion = {}
+    for transistor in point.transistors.values():
+        sizes = emit._junctions(transistor)
+        words = transistor.nodes.split()
+        for node, area, perimeter in ((words[0], sizes["ad"], sizes["pd"]), (words[2], sizes["as"], sizes["ps"])):
+            key = (node, KINDS[transistor.kind])
+            total = diffusion.get(key, (0.0, 0.0))
+            diffusion[key] = (total[0] + area, total[1] + perimeter)
+    return diffusion
+
+
+def measures(point):
+    """The size of each net that its wiring follows: the width of the devices on it in um, Cc's side for z."""
+    sizes = {net: 0.0 for net in NETS}
+    for transistor in point.transistors.values():
+        for node in set(transistor.nodes.split()[:3]):
+            sizes[node] += transistor.total_width
+    sizes["z"] = point.passives["cc"].w + point.passives["cc"].l
+    sizes["out"] += point.passives["cc"].w + point.passives["cc"].l
+    return sizes
+
+
+def build(point, extracted, report):
+    """The parasitic table of a layout, from its design point, extracted netlist and signoff's report."""
+    capacitance, diffusion = read_extracted(extracted)
+    unknown = sorted({net for pair in capacitance for net in pair} - set(NETS))
+    if unknown:
+        raise ModelError(f"{extracted}: nets {', '.join(unknown)} are not nets of the OTA")
+    try:
+        figures = json.loads(fields.read(report, "signoff's report", ModelError))["figures"]
+        wiring = float(figures[f"{point.cell}.wiring_fF"])
+        area = float(figures[f"{point.cell}.area_um2"])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+        raise ModelError(f"{report}: no figures {point.cell}.wiring_fF and {point.cell}.area_um2") from None
+    total = sum(capacitance.values()) * 1e15
+    if abs(total - wiring) > 0.01 * wiring:
+        raise ModelError(f"{extracted} holds {total:.1f} fF of wiring and {report} says {wiring:.1f} fF, "
+                         "so they are not of one run")
+    drawn = drawn_diffusion(point)
+    extra = {}
+    for key in sorted(set(diffusion) | set(drawn)):
+        have, want = diffusion.get(key, (0.0, 0.0)), drawn.get(key, (0.0, 0.0))
+        extra[key] = (have[0] - want[0], have[1] - want[1])
+    return {"capacitance": capacitance, "diffusion": extra, "measures": measures(point), "wiring_ff": wiring,
+            "area_um2": area, "footprint_um2": ota.footprint(point)}
+
+
+def render(table, point, extracted, report, generator, run=None):
+    lines = [
+        "# Parasitic table of the OTA's layout",
+        f"# Generated by {generator} from {extracted}, {report} and {point.source}"
+        + (f" of {run}" if run else "") + "; rebuild it, do not edit it.",
+        "# Wiring capacitance in fF between nets; extra diffusion in um2 and um is the layout's less the",
+        "# design point's netlist. measures are the device width on each net (um), Cc's sides for z.",
+        "# The area scales with the devices' drawn footprint (kelmo.ota.footprint).",
+        f"wiring_ff = {table['wiring_ff']:.4f}",
+        f"area_um2 = {table['area_um2']:.4f}",
+        f"footprint_um2 = {table['footprint_um2']:.4f}",
+        "",
+        "[capacitance]",
+    ]
+    for (first, second), value in sorted(table["capacitance"].items()):
+        lines.append(f'"{first} {second}" = {value * 1e15:.5g}')
+    lines += ["", "[diffusion]"]
+    for (net, kind), (area, perimeter) in sorted(table["diffusion"].items()):
+        lines.append(f'"{net} {kind}" = [{area:.5g}, {perimeter:.5g}]')
+    lines += ["", "[measures]"]
+    for net, value in table["measures"].items():
+        lines.append(f"{net} = {value:.5g}")
+    return "\n".join(lines) + "\n"
+
+
+class Parasitics:
+    """The table of one layout, scaled to another design point."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            table = tomllib.loads(fields.read(path, "the parasitic table", ModelError))
+        except tomllib.TOMLDecodeError as error:
+            raise ModelError(f"{path}: not a TOML file ({error})") from None
+        fields.check_keys(table, ("wiring_ff", "area_um2", "footprint_um2", "capacitance", "diffusion", "measures"),
+                          str(path), ModelError)
+        self.area = fields.number(table, "area_um2", str(path), ModelError, above=0)
+        self.footprint = fields.number(table, "footprint_um2", str(path), ModelError, above=0)
+        for key in ("capacitance", "diffusion", "measures"):
+            if not isinstance(table.get(key), dict):
+                raise ModelError(f"{path}: missing the [{key}] table")
+        self.capacitance = {}
+        for key, value in table["capacitance"].items():
+            pair = key.split()
+            if len(pair) != 2 or not set(pair) <= set(NETS):
+                raise ModelError(f"{path}: {key!r} is not a pair of the OTA's nets")
+            self.capacitance[tuple(pair)] = fields.number(table["capacitance"], key, str(path), ModelError, low=0) * 1e-15
+        self.diffusion = {}
+        for key, value in table["diffusion"].items():
+            parts = key.split()
+            if len(parts) != 2 or parts[0] not in NETS or parts[1] not in KINDS.values():
+                raise ModelError(f"{path}: {key!r} is not a net and a device kind")
+            if not isinstance(value, list) or len(value) != 2:
+                raise ModelError(f"{path}: diffusion {key} must be [area, perimeter]")
+            area = fields.number({"area": value[0]}, "area", f"{path}: {key}", ModelError)
+            perimeter = fields.number({"perimeter": value[1]}, "perimeter", f"{path}: {key}", ModelError)
+            self.diffusion[tuple(parts)] = (area, perimeter)
+        missing = [net for net in NETS if net not in table["measures"]]
+        if missing:
+            raise ModelError(f"{path}: no measure of {', '.join(missing)}")
+        self.measures = {net: fields.number(table["measures"], net, str(path), ModelError, low=0) for net in NETS}
+
+    def area_of(self, point):
+        """Layout area in um2, scaled from the table's layout by the devices' footprint."""
+        return self.area * ota.footprint(point) / self.footprint
+
+    def ratio(self, point, net):
+        """How a net's wiring grows from the table's layout to a design point."""
+        if net in SUPPLIES or self.measures[net] == 0:
+            return 1.0
+        return measures(point)[net] / self.measures[net]
+
+    def extra(self, point, tables, corner, vdd, vcm):
+        """Capacitance in F that the layout adds: across Cc, and from each node of the model to the rest."""
+        result = {"cc": 0.0, **{key: 0.0 for key in NODES.values()}}
+        for (first, second), value in self.capacitance.items():
+            signal = [net for net in (first, second) if net not in SUPPLIES]
+            scaled = value * sum(self.ratio(point, net) for net in signal) / len(signal) if signal else value
+            pair = {first, second}
+            if pair in ACROSS_CC:
+                result["cc"] += scaled
+                continue
+            if pair in ACROSS_RC or pair == {"inn", "out"}:
+                continue
+            for net in (first, second):
+                if net in NODES:
+                    result[NODES[net]] += scaled
+
+        # Junctions that the layout adds (dummies and shared strips), at half the supply
+        kinds = {"n": "nfet_01v8", "p": "pfet_01v8"}
+        for (net, kind), (area, perimeter) in self.diffusion.items():
+            if net not in NODES or (area <= 0 and perimeter <= 0):
+                continue
+            scale = self.ratio(point, net)
+            result[NODES[net]] += scale * tables.junction(kinds[kind], corner, max(area, 0.0) * 1e-12,
+                                                          max(perimeter, 0.0) * 1e-6, 0.0, vdd / 2)
+        return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m kelmo.parasitics")
+    parser.add_argument("design", help="the design point of the extracted layout")
+    parser.add_argument("--extracted", required=True, help="signoff's extracted netlist of that layout")
+    parser.add_argument("--report", required=True, help="signoff's report.json of the same run")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--run", help="the run that made the extraction, for the file's header")
+    arguments = parser.parse_args(argv)
+    try:
+        point = design.load(arguments.design)
+        table = build(point, arguments.extracted, arguments.report)
+    except (ModelError, design.DesignError) as error:
+        print(f"kelmo: {error}", file=sys.stderr)
+        return 1
+    generator = "python3 -m kelmo.parasitics"
+    Path(arguments.out).write_text(render(table, point, arguments.extracted, arguments.report, generator, arguments.run))
+    print(f"kelmo: wrote {arguments.out} ({table['wiring_ff']:.1f} fF of wiring, {len(table['capacitance'])} pairs)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
