@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import amplifier, compare, corners, design, devices, emit, parasitics, passives, sizing, tables, thesis
+from . import amplifier, compare, corners, design, devices, emit, ota, parasitics, passives, sizing, tables, thesis
 
 
 def _emit(arguments):
@@ -22,6 +22,8 @@ def _value(value):
 
 
 def _predict(arguments):
+    if arguments.sizing:
+        return _predict_point(arguments)
     circuit = amplifier.load(arguments.design)
     if arguments.cards:
         model = devices.Level1.load(arguments.cards)
@@ -58,28 +60,51 @@ def _compare(arguments):
     return 1 if comparison.over else 0
 
 
-def _size(arguments):
-    settings = sizing.read_settings(arguments.sizing)
-    limits = Path(arguments.limits) if arguments.limits else settings.limits
+def _sizing_inputs(sizing_file, table_folder, limits=None):
+    """Settings, limits, corners and the three models that the OTA's prediction reads."""
+    settings = sizing.read_settings(sizing_file)
+    limits = Path(limits) if limits else settings.limits
     rows = sizing.read_limits(limits)
-    kit_tables = tables.Tables(arguments.tables, kit=settings.kit, lock=limits)
+    kit_tables = tables.Tables(table_folder, kit=settings.kit, lock=limits)
     corner_list = corners.read(settings.config)
     missing = sorted({corner.devices for corner in corner_list} - set(kit_tables.corners))
     if missing:
         raise sizing.SizingError(f"{settings.config}: no transistor table of {', '.join(missing)}")
-    sizer = sizing.Sizer(settings, kit_tables, passives.Passives(arguments.tables, settings.config, settings.kit),
-                         parasitics.Parasitics(settings.parasitics), corner_list, rows)
+    kit_passives = passives.Passives(table_folder, settings.config, settings.kit)
+    return settings, rows, corner_list, kit_tables, kit_passives, parasitics.Parasitics(settings.parasitics)
+
+
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"kelmo: wrote {path}")
+
+
+def _size(arguments):
+    settings, rows, corner_list, kit_tables, kit_passives, layout = _sizing_inputs(
+        arguments.sizing, arguments.tables, arguments.limits)
+    sizer = sizing.Sizer(settings, kit_tables, kit_passives, layout, corner_list, rows)
     best = sizer.size(settings.start)
 
     # Write the design point and its prediction
     command = f"kelmo size {arguments.sizing}"
-    outputs = ((Path(arguments.design or settings.design), sizing.design_text(best.point, command, best)),
-               (Path(arguments.prediction or settings.prediction),
-                sizing.prediction_text(sizing.prediction_rows(sizer, best.point), command)))
-    for path, text in outputs:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(text)
-        print(f"kelmo: wrote {path}")
+    _write(arguments.design or settings.design, sizing.design_text(best.point, command, best))
+    _write(arguments.prediction or settings.prediction,
+           sizing.prediction_text(sizing.prediction_rows(sizer.model, corner_list, rows, best.point), command))
+    return 0
+
+
+def _predict_point(arguments):
+    settings, rows, corner_list, kit_tables, kit_passives, layout = _sizing_inputs(arguments.sizing, arguments.tables)
+    point = design.load(arguments.design)
+    model = ota.Model(kit_tables, kit_passives, layout, settings.conditions)
+    command = f"kelmo predict {arguments.design} --sizing {arguments.sizing}"
+    text = sizing.prediction_text(sizing.prediction_rows(model, corner_list, rows, point), command)
+    if arguments.out:
+        _write(arguments.out, text)
+    else:
+        print(text, end="")
     return 0
 
 
@@ -92,11 +117,13 @@ def main(argv=None):
     writer.add_argument("--layout-parameters", required=True)
     writer.set_defaults(run=_emit)
     predictor = commands.add_parser("predict", help="print every figure of the constraint model for an amplifier")
-    predictor.add_argument("design", help="amplifier description (TOML)")
+    predictor.add_argument("design", help="amplifier description (TOML), or with --sizing the OTA's design point")
     source = predictor.add_mutually_exclusive_group(required=True)
     source.add_argument("--cards", help="SPICE level-1 model cards")
     source.add_argument("--tables", help="folder of the kit's gm/ID tables (make tables)")
+    source.add_argument("--sizing", help="the OTA's sizing file: predict a design point at every corner")
     predictor.add_argument("--corner", help="a corner of the model (the first one if not given)")
+    predictor.add_argument("--out", help="with --sizing, the prediction file to write")
     predictor.set_defaults(run=_predict)
     comparer = commands.add_parser("compare", help="print kelmo's predicted figures against a sign-off run's values")
     comparer.add_argument("prediction", help="prediction of kelmo size (CSV)")
@@ -111,6 +138,8 @@ def main(argv=None):
     sizer.add_argument("--prediction", help="prediction to write in place of the sizing file's")
     sizer.set_defaults(run=_size)
     arguments = parser.parse_args(argv)
+    if arguments.command == "predict" and arguments.sizing:
+        arguments.tables = str(tables.TABLES)
 
     try:
         return arguments.run(arguments)

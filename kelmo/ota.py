@@ -61,32 +61,6 @@ def base_amplifier(point, conditions, corner):
         devices=devices)
 
 
-def loop(gain, poles, tau):
-    """Crossing (rad/s) and phase margin (deg) of the thesis's four poles and residual zero, with the mirror's zero.
-
-    A mirror load passes half the signal around its pole, which leaves a zero at twice the
-    mirror pole (p3). The thesis drops it, and it is worth 4 to 6 degrees here.
-    """
-    mirror_zero = 2 * poles[2]
-
-    def magnitude(omega):
-        return thesis.magnitude(omega, gain, poles, tau) * math.hypot(1, omega / mirror_zero)
-
-    if gain <= 1:
-        raise ModelError(f"the open-loop gain is {gain:.3g}, so the loop gain never reaches 1")
-    low, high = poles[0] * 1e-3, max(poles) * 10
-    if tau:
-        high = max(high, 10 / abs(tau))
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if magnitude(middle) >= 1:
-            low = middle
-        else:
-            high = middle
-    crossing = math.sqrt(low * high)
-    return crossing, thesis.phase_margin(crossing, poles, tau) + math.degrees(math.atan(crossing / mirror_zero))
-
-
 class Remembered:
     """Tables that keep every operating point they have given."""
 
@@ -188,13 +162,17 @@ class Model:
         # Passives at the corner, and the layout's wiring
         cc_drawn = self.passives.capacitance(point.passives["cc"].w, point.passives["cc"].l, corner)
         rc = self.passives.resistance(point.passives["rc"].w, point.passives["rc"].l, corner)
-        wiring = self.parasitics.extra(point, self.tables, table_corner, vdd, conditions.vcm)
-        cc = cc_drawn + wiring["cc"]
+        wiring = self.parasitics.extra(point, self.tables, table_corner, vdd)
+
+        # M6's gate-drain capacitance joins n1 to out beside Cc, where eq 39 counts it at the output
+        m6 = self._point("m6", devices["m6"], table_corner, i7, conditions.vcm)
+        cc = cc_drawn + wiring["cc"] + m6.cgd
 
         # In the follower the inverting input is the output, so M1's gate loads it
         follower_input = m1.cgs + m1.cgd + m1.cgb
         circuit = replace(base_amplifier(point, conditions, corner), cc=cc, rc=rc)
-        extra = {"c1": wiring["c1"], "ctl": wiring["ctl"] + wiring["inn"] + follower_input, "c2": wiring["c2"]}
+        extra = {"c1": wiring["c1"], "ctl": wiring["ctl"] + wiring["inn"] + follower_input - m6.cgd,
+                 "c2": wiring["c2"]}
         figures = {figure.name: figure for figure in thesis.predict(circuit, self.tables, table_corner, (i5, i7), extra)}
 
         def value(name):
@@ -212,18 +190,17 @@ class Model:
 
         # Rows of the specification
         result["dc_gain"] = Figure(value("gain_db"), "dB")
-        poles = [2 * math.pi * value(f"p{index}_hz") for index in (1, 2, 3, 4)]
-        zero = value("zero_hz")
-        tau = 1 / (2 * math.pi * zero) if math.isfinite(zero) else 0.0
-        crossing, margin = loop(10 ** (value("gain_db") / 20), poles, tau)
-        result["ugb"] = Figure(crossing / (2 * math.pi) * 1e-6, "MHz")
-        result["phase_margin"] = Figure(margin, "deg")
+        crossing = 2 * math.pi * value("ugb_mhz") * 1e6
+        result["ugb"] = Figure(value("ugb_mhz"), "MHz")
+        result["phase_margin"] = Figure(value("pm_deg"), "deg")
         result["supply_current"] = Figure((conditions.ibias + i5 + i7) * 1e6, "uA")
-        rise, fall = self.slew(devices, table_corner, bias, cc, wiring, crossing / (2 * math.pi), value("ctl_ff") * 1e-15)
+        rise, fall = self.slew(devices, table_corner, vdd, bias, cc, wiring, crossing / (2 * math.pi),
+                               value("ctl_ff") * 1e-15)
         result["slew_rise"] = Figure(rise, "V/us")
         result["slew_fall"] = Figure(fall, "V/us")
-        low, high = self.wake(devices, table_corner, vdd, bias, cc, value("c1_ff") * 1e-15, value("ctl_ff") * 1e-15,
-                              crossing / (2 * math.pi), wiring)
+        follower_fall = bias["i5"] / (cc + self.tail_junctions(devices, table_corner, vdd, bias) + wiring["tail"])
+        low, high = self.wake(devices, table_corner, vdd, bias, cc, value("c1_ff") * 1e-15, crossing / (2 * math.pi),
+                              follower_fall, wiring)
         result["wake_from_low"] = Figure(low, "us")
         result["wake_from_high"] = Figure(high, "us")
         result["offset_3sigma"] = Figure(self.offset(devices, table_corner, vdd, bias) * 1e3, "mV")
@@ -234,14 +211,17 @@ class Model:
 
     # Slew of the capacitive inverting bench
 
-    def slew(self, devices, corner, bias, cc, wiring, ugb_hz, ctl):
+    def slew(self, devices, corner, vdd, bias, cc, wiring, ugb_hz, ctl):
         """Rising and falling rates between the bench's 20% and 80% points, in V/us.
 
         The rise is held by I5 into Cc or by I7 into Cc and the load (eq 56), the fall by I5 into
         Cc and a share of the tail node, which moves with the inverting input at the feedback
         factor. That split follows the hand-sized OTA's slew runs at tt_27, whose rise matched
-        I5/Cc (19.2 V/us) and whose fall was 6% slower. Slewing hands over to linear settling
-        once the error falls to the slew rate times the closed loop's time constant.
+        I5/Cc (19.2 V/us) and whose fall was 6% slower. I5 is taken at the tail's level while
+        the pair is steered: during the rise the inverting input sits below VCM by half its
+        first dip, on average over the timed window, which widens M5's VSD. Slewing hands
+        over to linear settling once the error falls to the slew rate times the closed loop's
+        time constant.
         """
         conditions = self.conditions
         m1 = bias["m1"]
@@ -249,16 +229,20 @@ class Model:
         feedback = conditions.slew_cf / (conditions.slew_cf + conditions.slew_cin + input_capacitance)
         network = conditions.slew_cf * (1 - feedback)
         load = ctl - wiring["inn"] - (m1.cgs + m1.cgd + m1.cgb) + network
-        tail = wiring["tail"] + 2 * m1.csb + self.tables.junction(
-            devices["m5"].model, corner, devices["m5"].junction.drain_area, devices["m5"].junction.drain_perimeter,
-            devices["m5"].w, conditions.vcm + m1.vgs)
-        i5, i7 = bias["i5"], bias["i7"]
-
-        rise = thesis.slew_rate(i5 / 2, i7, cc, load)
-        fall = i5 / (cc + tail * feedback)
-        tau = 1 / (2 * math.pi * ugb_hz * feedback)
+        tail = self.tail_junctions(devices, corner, vdd, bias) + wiring["tail"]
         step = conditions.slew_to - conditions.slew_from
         full = step / 0.6
+
+        # I5 with all of it in one side of the pair, at the tail's level during each edge
+        steered = self._point("m1", devices["m1"], corner, bias["i5"], bias["vds1"]).vgs
+        dip = 0.5 * full * conditions.slew_cin / (conditions.slew_cf + conditions.slew_cin + input_capacitance)
+        i5_rise, _ = self._current_at(devices["m5"], corner, bias["m8"].vgs, vdd - (conditions.vcm - dip + steered))
+        i5_fall, _ = self._current_at(devices["m5"], corner, bias["m8"].vgs, vdd - (conditions.vcm + steered))
+        i7 = bias["i7"]
+
+        rise = thesis.slew_rate(i5_rise / 2, i7, cc, load)
+        fall = i5_fall / (cc + tail * feedback)
+        tau = 1 / (2 * math.pi * ugb_hz * feedback)
 
         def measured(rate):
             # Error at which slewing ends, then the time between the 20% and 80% points
@@ -275,69 +259,65 @@ class Model:
 
     # Wake from power-down
 
-    def wake(self, devices, corner, vdd, bias, cc, c1, ctl, ugb_hz, wiring):
+    def wake(self, devices, corner, vdd, bias, cc, c1, ugb_hz, fall_rate, wiring):
         """Time from pd falling to the follower's output within its band, from vss and from vdd, in us.
 
-        The bias current first charges the gates of M5, M7 and M8 to M8's VSG, and the mirror's
-        currents rise with it. From vss the output is then lifted by I7; from vdd the first stage
-        turns M6 on and the output falls at I5/Cc. Linear settling with the loop's time constant
-        follows in both cases.
+        While pd is high the tail, n1 and the mirror sit at vss. Once pd falls, the bias current
+        charges the gates of M5, M7 and M8 to M8's VSG, and then I5 must lift the tail to
+        VCM + VSG1 before the pair can steer. From vdd, I5 then raises n1 to M6's VGS against
+        C1 and Cc, and the output falls at the follower's slew rate. From vss, I7 lifts the
+        output with n1 through Cc until M6 turns on at its VGS, which also couples charge into
+        the tail through M1's gate, and the loop then brings the output back down to VCM. Linear
+        settling with the loop's time constant ends both.
         """
         conditions = self.conditions
+        bias_time = self.bias_time(devices, corner, vdd, bias, wiring)
+        m1 = bias["m1"]
+        m6_gate = self._point("m6", devices["m6"], corner, bias["i7"], conditions.vcm).vgs
+        i5 = bias["i5"]
+        tail_level = conditions.vcm + m1.vgs
+        tail = 2 * (m1.cgs + m1.cgd + m1.cgb) + self.tail_junctions(devices, corner, vdd, bias) + wiring["tail"]
+        tau = 1 / (2 * math.pi * ugb_hz)
+        band = conditions.wake_band * conditions.vcm
+
+        def settling(rate):
+            return tau * math.log(max(rate * tau, band) / band)
+
+        high = (bias_time + tail * tail_level / i5 + (c1 + cc) * m6_gate / i5
+                + (vdd - conditions.vcm) / fall_rate + settling(fall_rate))
+        coupled = (m1.cgs + m1.cgb) * m6_gate
+        low = (bias_time + max(tail * tail_level - coupled, 0.0) / i5
+               + max(m6_gate - conditions.vcm, 0.0) / fall_rate + settling(fall_rate))
+        return low * 1e6, high * 1e6
+
+    def tail_junctions(self, devices, corner, vdd, bias):
+        """Junctions on the tail: the pair's drains in its well, which is the tail, and M5's drain."""
+        m1, m5 = bias["m1"], devices["m5"]
+        level = self.conditions.vcm + m1.vgs
+        return 2 * m1.cdb + self.tables.junction(m5.model, corner, m5.junction.drain_area,
+                                                 m5.junction.drain_perimeter, m5.w, vdd - level)
+
+    def bias_time(self, devices, corner, vdd, bias, wiring):
+        """Time for the bias current to charge the mirror's gates to 90% of M8's VSG."""
+        conditions = self.conditions
         m8 = bias["m8"]
-        steps = 40
-        times, vsg = [0.0], [0.0]
-        charge_capacitance = wiring["ibias"]
+        steps = 30
         elapsed = 0.0
         previous = None
-        for index in range(1, steps + 1):
-            level = m8.vgs * index / steps
-            gate = 0.0
-            for name, vds in (("m5", vdd - conditions.vcm - bias["m1"].vgs), ("m7", vdd - conditions.vcm), ("m8", level)):
-                _, values = self._current_at(devices[name], corner, level, max(vds, level if name == "m8" else vds))
+        for index in range(steps + 1):
+            level = 0.9 * m8.vgs * index / steps
+            gate = wiring["ibias"]
+            for name, vds in (("m5", vdd - conditions.vcm - bias["m1"].vgs), ("m7", vdd - conditions.vcm),
+                              ("m8", level)):
+                _, values = self._current_at(devices[name], corner, level, max(vds, 0.0))
                 gate += values["cgg"] * devices[name].w / self.tables.table(devices[name].model, corner).width
             current, _ = self._current_at(devices["m8"], corner, level, level)
             drive = conditions.ibias - current
             if previous is not None:
-                # Charge the step's capacitance with the mean of the currents at its ends
-                mean = (drive + previous) / 2
-                if mean <= 0:
-                    break
-                elapsed += (gate + charge_capacitance) * (m8.vgs / steps) / mean
-                times.append(elapsed)
-                vsg.append(level)
-            previous = drive
-
-        # The mirror's currents follow M8's; the last step's tail is an exponential of C/gm8
-        share = [self._current_at(devices["m8"], corner, level, level)[0] / conditions.ibias if level else 0.0
-                 for level in vsg]
-
-        def charge_time(rate_current, capacitance, swing):
-            """Time for current * share(t) to move a capacitance through a swing."""
-            moved = 0.0
-            for k in range(1, len(times)):
-                mean = (share[k] + share[k - 1]) / 2 * rate_current
-                step = mean * (times[k] - times[k - 1]) / capacitance
-                if moved + step >= swing:
-                    return times[k - 1] + (swing - moved) * capacitance / mean
-                moved += step
-            return times[-1] + (swing - moved) * capacitance / rate_current
-
-        tau = 1 / (2 * math.pi * ugb_hz)
-        band = conditions.wake_band * conditions.vcm
-        i5, i7 = bias["i5"], bias["i7"]
-
-        # From vss: I7 lifts the load and Cc
-        low_rate = i7 / (ctl + cc)
-        low = charge_time(i7, ctl + cc, conditions.vcm) + tau * math.log(max(low_rate * tau, band) / band)
-
-        # From vdd: I5 raises M6's gate, then slews the output down through Cc
-        m6_gate = self._point("m6", devices["m6"], corner, i7, conditions.vcm).vgs
-        swing_capacitance = c1 + cc * ctl / (cc + ctl)
-        high_rate = i5 / cc
-        equivalent = m6_gate * swing_capacitance / cc + (vdd - conditions.vcm)
-        high = charge_time(i5, cc, equivalent) + tau * math.log(max(high_rate * tau, band) / band)
-        return low * 1e6, high * 1e6
+                # Charge each step with the mean of the currents at its ends
+                elapsed += (gate + previous[1]) / 2 * (0.9 * m8.vgs / steps) / ((drive + previous[0]) / 2)
+            previous = (drive, gate)
+        return elapsed
 
     # Offset from mismatch and from the mirror's unequal drains
 

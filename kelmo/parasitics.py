@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -15,9 +16,10 @@ SUPPLIES = ("vdd", "vss")
 KINDS = {"nfet_01v8": "n", "pfet_01v8": "p"}
 
 # Which node of the constraint model each wiring capacitance joins. Capacitance between out
-# and z, or between n1 and out, lies across Cc; between n1 and z it lies across Rc, which has
-# no node of its own in the model, so it is left out.
-ACROSS_CC = ({"out", "z"}, {"n1", "out"})
+# and z, or between n1 and out, lies across Cc, and so does n1 to inn in the followers, where
+# inn is out. Between n1 and z it lies across Rc, which has no node of its own in the model,
+# so it is left out.
+ACROSS_CC = ({"out", "z"}, {"n1", "out"}, {"inn", "n1"})
 ACROSS_RC = ({"n1", "z"},)
 NODES = {"n1": "c1", "out": "ctl", "mir": "c2", "inn": "inn", "tail": "tail", "ibias": "ibias"}
 
@@ -55,7 +57,7 @@ def read_extracted(path):
             first, second = _net(words[1]), _net(words[2])
             try:
                 value = number(words[3])
-            except ModelError:
+            except ValueError:
                 raise ModelError(f"{path}:{number_}: {words[3]!r} is not a capacitance") from None
             if first != second:
                 key = tuple(sorted((first, second)))
@@ -69,11 +71,13 @@ def read_extracted(path):
                 continue
             nodes = [_net(word) for word in words[1:5]]
             sizes = {}
-            for word in words[6:]:
-                key, _, value = word.partition("=")
+            for word in words[words.index(model) + 1:]:
+                key, equals, value = word.partition("=")
                 try:
+                    if not equals:
+                        raise ValueError(word)
                     sizes[key.lower()] = number(value)
-                except ModelError:
+                except ValueError:
                     raise ModelError(f"{path}:{number_}: {word!r} is not a size") from None
             missing = [key for key in ("ad", "as", "pd", "ps") if key not in sizes]
             if missing:
@@ -106,7 +110,11 @@ def drawn_diffusion(point):
 
 
 def measures(point):
-    """The size of each net that its wiring follows: the width of the devices on it in um, Cc's side for z."""
+    """The size of each net that its wiring follows, in um.
+
+    That is the width of the devices whose drain, gate or source is on the net, with Cc's two
+    sides added for z and for out, the nets of its plates.
+    """
     sizes = {net: 0.0 for net in NETS}
     for transistor in point.transistors.values():
         for node in set(transistor.nodes.split()[:3]):
@@ -128,6 +136,11 @@ def build(point, extracted, report):
         area = float(figures[f"{point.cell}.area_um2"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError):
         raise ModelError(f"{report}: no figures {point.cell}.wiring_fF and {point.cell}.area_um2") from None
+    if not (math.isfinite(wiring) and math.isfinite(area) and area > 0):
+        raise ModelError(f"{report}: wiring {wiring} fF and area {area} um2 must be finite numbers")
+    outside = sorted({net for net, _ in diffusion} - set(NETS))
+    if outside:
+        raise ModelError(f"{extracted}: transistors on nets {', '.join(outside)}, which are not nets of the OTA")
     total = sum(capacitance.values()) * 1e15
     if abs(total - wiring) > 0.01 * wiring:
         raise ModelError(f"{extracted} holds {total:.1f} fF of wiring and {report} says {wiring:.1f} fF, "
@@ -213,7 +226,7 @@ class Parasitics:
             return 1.0
         return measures(point)[net] / self.measures[net]
 
-    def extra(self, point, tables, corner, vdd, vcm):
+    def extra(self, point, tables, corner, vdd):
         """Capacitance in F that the layout adds: across Cc, and from each node of the model to the rest."""
         result = {"cc": 0.0, **{key: 0.0 for key in NODES.values()}}
         for (first, second), value in self.capacitance.items():

@@ -17,6 +17,7 @@ HELD = {
 }
 PREDICTED = ("dc_gain", "ugb", "phase_margin", "slew_rise", "slew_fall", "wake_from_low", "wake_from_high",
              "supply_current", "offset_3sigma", "cmrr_1k", "psrr_1k", "pd_current", "area")
+SAMPLED = ("offset_3sigma", "cmrr_1k")
 GROUPS = ("pair", "mirror", "second", "bias")
 SIGNOFF_KIT = "sky130"
 
@@ -471,13 +472,10 @@ class Sizer:
             raise SizingError(self._shortfall(evaluation))
         self.log(f"kelmo size: met every target at {evaluation.current:.1f} uA after {self.evaluations} evaluations")
 
-        # Lower the current a grid step at a time, mending the geometry after each step
+        # Lower the current a step at a time, mending the geometry after each step
         while True:
             accepted = None
-            for moved in sorted(self.neighbours(evaluation.variables, CURRENT),
-                                key=lambda variables: self._nominal_current(variables)):
-                if self._nominal_current(moved) >= self._nominal_current(evaluation.variables):
-                    continue
+            for moved in self.lower_currents(evaluation.variables):
                 trial, corners = self.feasible(moved, geometry, corners)
                 if trial.worst >= 0:
                     accepted = trial
@@ -492,6 +490,28 @@ class Sizer:
         self.log(f"kelmo size: least slack {final.worst:+.3f} at {final.current:.1f} uA, {self.evaluations} evaluations")
         return final
 
+    def lower_currents(self, variables):
+        """Finger counts of the bias row next below the present currents, the nearest first.
+
+        For each diode count the tail and output counts are taken around the present mirror
+        ratios, so that a finer diode can trade a little of both ratios.
+        """
+        present = self._nominal_current(variables)
+        tail = variables["tail_fingers"] / variables["diode_fingers"]
+        output = variables["output_fingers"] / variables["diode_fingers"]
+        counts = choices(self.settings, "tail_fingers")
+        found = {}
+        for diode in choices(self.settings, "diode_fingers"):
+            near_tail = [count for count in counts if abs(count - tail * diode) < 1.5]
+            near_output = [count for count in counts if abs(count - output * diode) < 1.5]
+            for tail_count in near_tail:
+                for output_count in near_output:
+                    moved = dict(variables, tail_fingers=tail_count, output_fingers=output_count, diode_fingers=diode)
+                    current = self._nominal_current(moved)
+                    if current < present - 1e-9 and layout_allows(moved):
+                        found[(tail_count, output_count, diode)] = (current, moved)
+        return [moved for _, moved in sorted(found.values(), key=lambda item: -item[0])]
+
     def _nominal_current(self, variables):
         return (variables["tail_fingers"] + variables["output_fingers"]) / variables["diode_fingers"]
 
@@ -499,10 +519,24 @@ class Sizer:
         return ", ".join(f"{name} {variables[name]:g}" for name in VARIABLES)
 
     def _shortfall(self, evaluation):
-        lines = [f"no design on the grid meets every target; the closest, at {evaluation.current:.1f} uA, falls short in:"]
+        """The rows that fell short at the closest point, and those met with under 2% to spare."""
+        lines = [f"the search found no design on the finger grid that meets every target; the closest, at "
+                 f"{evaluation.current:.1f} uA, falls short in:"]
         for row, corner, text, amount in sorted(evaluation.short, key=lambda item: item[3]):
             where = f" at {corner}" if corner else ""
             lines.append(f"  {row}{where}: {text} ({amount:+.1%})")
+        short = {(row, corner) for row, corner, *_ in evaluation.short}
+        binding = []
+        for corner, figures in evaluation.figures.items():
+            for row, margin in self.settings.margins.items():
+                goal = target(self.rows[row], margin)
+                amount = slack(self.rows[row], figures[row].value, goal)
+                if (row, corner) not in short and amount < 0.02:
+                    binding.append(f"  {row} at {corner}: {figures[row].value:.4g} against {goal:.4g} "
+                                   f"{self.rows[row].unit} ({amount:+.1%})")
+        if binding:
+            lines.append("and binds, met with under 2% to spare, in:")
+            lines += binding
         lines.append(f"  variables: {self._describe(evaluation.variables)}")
         return "\n".join(lines)
 
@@ -524,33 +558,35 @@ def design_text(point, command, evaluation):
         f"ibias_ua = {_format(point.ibias_ua)}",
     ]
     labels = {"m1": "Input pair", "m3": "Mirror load", "m5": "Tail, output source and bias diode share one finger",
-              "m6": "Second stage", "sw_bias": "Power-down", "rc": "Compensation"}
+              "m6": "Second stage", "sw_bias": "Power-down", "cc": "Compensation"}
     for name, device in [*point.transistors.items(), *point.passives.items()]:
+        lines.append("")
         if name in labels:
-            lines += ["", f"# {labels[name]}"]
+            lines.append(f"# {labels[name]}")
         lines.append(f"[device.{name}]")
         lines.append(f"w = {_format(device.w)}")
         lines.append(f"l = {_format(device.l)}")
         if hasattr(device, "fingers"):
             lines.append(f"fingers = {device.fingers}")
-        lines.append("")
-    return "\n".join(lines).rstrip() + "\n"
+    return "\n".join(lines) + "\n"
 
 
-def prediction_rows(sizer, point):
+def prediction_rows(model, corners, limits, point):
     """(row, corner, value, unit, sense) of every figure at every corner, rows of the specification first."""
-    figures = {corner.name: sizer.model.predict(point, corner) for corner in sizer.corners}
+    figures = {corner.name: model.predict(point, corner) for corner in corners}
+    typical = next((corner for corner in corners if corner.process == "tt"), corners[0])
     rows = []
     for row in PREDICTED:
         if row == "area":
-            rows.append((row, "*", sizer.model.parasitics.area_of(point), "um2", sizer.rows[row].sense))
+            rows.append((row, "*", model.parasitics.area_of(point), "um2", limits[row].sense))
             continue
-        for corner in sizer.corners:
+        # Mismatch samples run at the first typical corner only
+        for corner in [typical] if row in SAMPLED else corners:
             figure = figures[corner.name][row]
-            rows.append((row, corner.name, figure.value, figure.unit, sizer.rows[row].sense))
+            rows.append((row, corner.name, figure.value, figure.unit, limits[row].sense))
     names = sorted({name for figure in figures.values() for name in figure if name.startswith("model.")})
     for name in names:
-        for corner in sizer.corners:
+        for corner in corners:
             figure = figures[corner.name].get(name)
             if figure is not None and math.isfinite(figure.value):
                 rows.append((name, corner.name, figure.value, figure.unit, ""))
