@@ -190,9 +190,22 @@ class Model:
 
         # Rows of the specification
         result["dc_gain"] = Figure(value("gain_db"), "dB")
-        crossing = 2 * math.pi * value("ugb_mhz") * 1e6
-        result["ugb"] = Figure(value("ugb_mhz"), "MHz")
-        result["phase_margin"] = Figure(value("pm_deg"), "deg")
+        # Eq 36 keeps only gm6 R1 R2 Cc of the first-order coefficient; the other two terms lower
+        # the dominant pole by 1/A2 of the second stage, about 4% here
+        m3 = self._diode("m3", devices["m3"], table_corner, i5 / 2, vdd)
+        m4 = self._point("m4", devices["m4"], table_corner, i5 / 2, m3.vgs)
+        m7 = self._point("m7", devices["m7"], table_corner, i7, vdd - conditions.vcm)
+        first, second = 1 / (m1.gds + m4.gds), 1 / (m6.gds + m7.gds)
+        c1, ctl = value("c1_ff") * 1e-15, value("ctl_ff") * 1e-15
+        dominant = 1 / (first * (c1 + cc) + second * (ctl + cc) + m6.gm * first * second * cc)
+        poles = [dominant] + [2 * math.pi * value(f"p{index}_hz") for index in (2, 3, 4)]
+        zero = value("zero_hz")
+        tau = 1 / (2 * math.pi * zero) if math.isfinite(zero) else 0.0
+        gain = 10 ** (value("gain_db") / 20)
+        crossing = thesis.ugb(gain, poles, tau)
+        result["model.p1_exact_hz"] = Figure(dominant / (2 * math.pi), "Hz")
+        result["ugb"] = Figure(crossing / (2 * math.pi) * 1e-6, "MHz")
+        result["phase_margin"] = Figure(thesis.phase_margin(crossing, poles, tau), "deg")
         result["supply_current"] = Figure((conditions.ibias + i5 + i7) * 1e6, "uA")
         rise, fall = self.slew(devices, table_corner, vdd, bias, cc, wiring, crossing / (2 * math.pi),
                                value("ctl_ff") * 1e-15)
@@ -280,14 +293,16 @@ class Model:
         tau = 1 / (2 * math.pi * ugb_hz)
         band = conditions.wake_band * conditions.vcm
 
-        def settling(rate):
-            return tau * math.log(max(rate * tau, band) / band)
+        def slew_and_settle(swing, rate):
+            # Slew until the error is the rate times tau, then settle exponentially into the band
+            handover = min(rate * tau, swing)
+            return (swing - handover) / rate + tau * math.log(max(handover, band) / band)
 
         high = (bias_time + tail * tail_level / i5 + (c1 + cc) * m6_gate / i5
-                + (vdd - conditions.vcm) / fall_rate + settling(fall_rate))
+                + slew_and_settle(vdd - conditions.vcm, fall_rate))
         coupled = (m1.cgs + m1.cgb) * m6_gate
         low = (bias_time + max(tail * tail_level - coupled, 0.0) / i5
-               + max(m6_gate - conditions.vcm, 0.0) / fall_rate + settling(fall_rate))
+               + slew_and_settle(max(m6_gate - conditions.vcm, band), fall_rate))
         return low * 1e6, high * 1e6
 
     def tail_junctions(self, devices, corner, vdd, bias):
