@@ -7,9 +7,10 @@ cases on the wake sequence and the supply range (C1 to C3). This table carries
 each finding on, with the test or run that answers it and where that stands now. A test that
 belongs to a part not built yet is named as planned, and its row stays in ``signoff/pending``.
 
-Runs named here are those of the first OTA cut: ``signoff sim signoff/ota.toml BENCH --schematic``
-on the hand-sized design point in ``cells/ota/design.toml``, and ``signoff run signoff/ota.toml``
-on the extracted layout.
+Runs named here are those of the first OTA cut, the hand-sized design point now kept in
+``tests/cases/design_hand.toml`` (``signoff sim signoff/ota.toml BENCH --schematic`` and
+``signoff run signoff/ota.toml`` up to commit 9c75ff5), unless a row names kelmo's design point
+of commit f3a3bda.
 
 Limits, errors and mode changes
 -------------------------------
@@ -49,11 +50,16 @@ Limits, errors and mode changes
      - medium
      - Expected as a listed miss if it is not caught. kelmo predicts the patched design. The
        design is not weakened.
-     - Run: the fault m6_half_width in ``signoff run`` keeps 57.3 degrees at ff_m40 and
-       66.2 dB at ff_125, so neither phase_margin nor dc_gain fails. Both entries are listed
-       misses under ``ota:faults:m6_half_width`` and ``ota:faults:m6_half_width_gain``. The
-       second stage runs at 80 uA here, not 60 uA, which leaves gm6 high enough with W6 halved.
-       kelmo's prediction of the patched design is planned with the sizing.
+     - Run: on kelmo's design point (commit f3a3bda) the fault m6_half_width keeps 60.2 degrees
+       at ff_125 (intact 60.4) and 62.5 dB at ff_125_1v62 (intact 62.7), so neither
+       phase_margin nor dc_gain fails. Both entries are listed misses under
+       ``ota:faults:m6_half_width`` and ``ota:faults:m6_half_width_gain``. kelmo predicted the
+       patched design at 59.1 degrees and 61.8 dB, and every loop figure of
+       ``signoff sim ... loop`` on the patched layout lies within the compare tolerances at
+       every corner (``tests/test_prediction_errors.py``). M6 is fifteen 0.25 um fingers in
+       moderate inversion, so halving their width lowers gm6 by 4% and C1 by 30%. On the
+       hand-sized point (commit 9c75ff5) it kept 57.3 degrees and 66.2 dB, and kelmo now
+       predicts 65.5 dB there.
    * - L4 PTAT bias has no headroom
      - A pfet mirror, nfet and pnp stack needs 2.68 V at ss_m40.
      - high (second ring)
@@ -97,14 +103,17 @@ Budgets
      - gm1 falls to about 108 uS and Cc rises 14%, so the loop crosses at 13.9 MHz.
      - medium
      - Size at the worst corner of each row.
-     - The loop bench runs at all nine corners. The hand-sized point reads 16.66 MHz at ss_125
-       after extraction. kelmo's prediction there is planned with the sizing.
+     - The loop bench runs at all thirteen corners. kelmo sizes at the worst corner of each
+       row. The signed-off point reads 16.31 MHz at its least, at ff_125_rchigh (ss_125 reads
+       more), and kelmo predicted 16.48 MHz there. The hand-sized point read 16.66 MHz at ss_125.
    * - B4 m6_half_width (as L3)
      - With W6 halved the margin stays at 62 degrees or more while the gain falls to 58.8 dB at
        ss_125.
      - medium
      - As L3.
-     - As L3. rc_shorted is caught at 54.1 degrees at ff_m40, by less than one degree.
+     - As L3. On the hand-sized point rc_shorted was caught at 54.1 degrees at ff_m40. On
+       kelmo's point it keeps 55.6 degrees at ss_m40_rclow and is a listed miss
+       (``ota:faults:rc_shorted``).
    * - B5 Offset has no margin
      - 3 sigma is 9.7 mV against 10 mV.
      - low (stretch row)
@@ -140,9 +149,11 @@ Ordinary operation
        of 1.31 mS at tt_27 in an ngspice operating point of the follower. Done in the model:
        ``kelmo.thesis`` adds the zero 1 - s Cc (1/gm6 - Rc) to the magnitude and to every margin
        sum, and takes p4 as 1/(Rc C1). ``tests/test_thesis.py`` and ``tests/test_predict.py``
-       check it by hand at gm6 Rc of 0.57 and 1.6. It is not yet applied at the kit's corners,
-       which need the gm/ID tables and Rc's corner values (``kelmo:model:gmid_tables``). The
-       comparison with the loop bench is planned under ``kelmo:proof:prediction_errors``.
+       check it by hand at gm6 Rc of 0.57 and 1.6. ``kelmo size`` draws Rc as 1/gm6 at tt_27
+       (737 Ohm on the signed-off point) and takes Rc at every corner from the kit's resistor
+       corners, so gm6 Rc runs from 0.66 to 1.36. On the signed-off run kelmo's phase margin
+       lies 0.8 to 1.4 degrees under the loop bench and its unity-gain frequency 0.8% to 1.5%
+       over it at all thirteen corners (``doc/sizing.rst``).
    * - O3 Reset fights the waking OTA (as L1)
      - An OTA with M6 on sinks about 1 mA through the reset gate.
      - medium
@@ -165,7 +176,12 @@ Ordinary operation
        0.5 um at 80 uA, tt_27) the gm/ID tables give gds6 of 22.4 uS at 0.3 V and 10.2 uS at
        0.9 V, a ratio of 2.2 and not three to six, and an ngspice operating point of the drawn
        six fingers gives 22.9 and 10.3 uS. The finding's figures were not reproduced at this
-       size. The unit case with W6 halved is left to the sizing work.
+       size. kelmo looks gds up at each device's VDS and holds VDS6 - VDSsat6 of 0.1 V or more
+       at VCM at every corner. The unit case of W6 halved on the hand-sized point predicts
+       65.5 dB at ff_125, not under 60 dB, and the fault run on that point gave 66.2 dB, so the
+       case as stated does not hold at these sizes. kelmo's dc_gain lies 0.2 dB over loop.gain_db at
+       tt_27 and 0.8 dB over it at ss_125 on the signed-off point, inside the finding's 2 dB, and
+       within 0.6 dB at both on the hand-sized point.
 
 Second reading
 --------------
@@ -204,7 +220,9 @@ Second reading
      - medium
      - Run ss_m40 at 1.62 V, as a corner of the OTA's own configuration.
      - Run: ``signoff run signoff/ota.toml`` at the corner ``ss_m40_1v62``, which
-       ``signoff/ota.toml`` adds, reads 76.0 dB, 24.1 MHz and 69.8 degrees after extraction,
-       and every other binding row is met there. M5 keeps 52 mV above VDSsat (operating point
-       of the schematic), helped by the pair's well being tied to the tail. The other crossings
-       are not run yet and stay under ``kelmo:study:crossings``.
+       ``signoff/ota.toml`` adds, read 76.0 dB, 24.1 MHz and 69.8 degrees on the hand-sized
+       point, and reads 67.6 dB, 22.4 MHz and 69.4 degrees on kelmo's point (commit f3a3bda),
+       with every other binding row met. kelmo holds eq 28's margin of M5 at 50 mV or more
+       there and predicts 63 mV on its point. The other crossings (ss_m40_rclow, ff_125_rchigh,
+       ff_125_1v62) are corners of ``signoff/ota.toml`` too, and every binding row is met at
+       each.

@@ -7,8 +7,6 @@ from . import amplifier, emit, thesis
 from .devices import Bias, Junction, ModelError
 
 UM = 1e-6
-SIGNAL_ROWS = ("dc_gain", "ugb", "phase_margin", "slew_rise", "slew_fall", "wake_from_low", "wake_from_high",
-               "supply_current", "offset_3sigma", "cmrr_1k", "psrr_1k", "pd_current")
 
 # Bias conditions of eqs 27 to 30 that the sizing holds, with the figure of each
 MARGINS = ("margin_m1_v", "margin_m5_v", "margin_m6_v", "margin_m7_v")
@@ -52,6 +50,7 @@ def transistors(point):
 
 
 def base_amplifier(point, conditions, corner):
+    """The constraint model's amplifier of a design point at a corner's supply, Cc and Rc still to be set."""
     devices = transistors(point)
     vdd = corner.vdd
     return amplifier.Amplifier(
@@ -177,12 +176,12 @@ class Model:
 
         def value(name):
             figure = figures[name].value
-            if not isinstance(figure, (int, float)) or figure is None or not math.isfinite(figure):
+            if not isinstance(figure, (int, float)) or not math.isfinite(figure):
                 raise ModelError(f"{name} has no value at {corner.name}: {figures[name].note}")
             return figure
 
         result = {f"model.{name}": Figure(figure.value, figure.unit) for name, figure in figures.items()
-                  if isinstance(figure.value, (int, float)) and figure.value is not None}
+                  if isinstance(figure.value, (int, float))}
         result["model.cc_ff"] = Figure(cc * 1e15, "fF")
         result["model.cc_wiring_ff"] = Figure(wiring["cc"] * 1e15, "fF")
         result["model.rc_ohm"] = Figure(rc, "Ohm")
@@ -190,10 +189,10 @@ class Model:
 
         # Rows of the specification
         result["dc_gain"] = Figure(value("gain_db"), "dB")
+
         # Eq 36 keeps only gm6 R1 R2 Cc of the first-order coefficient; the other two terms lower
         # the dominant pole by 1/A2 of the second stage, about 4% here
-        m3 = self._diode("m3", devices["m3"], table_corner, i5 / 2, vdd)
-        m4 = self._point("m4", devices["m4"], table_corner, i5 / 2, m3.vgs)
+        m4 = self._point("m4", devices["m4"], table_corner, i5 / 2, bias["m3"].vgs)
         m7 = self._point("m7", devices["m7"], table_corner, i7, vdd - conditions.vcm)
         first, second = 1 / (m1.gds + m4.gds), 1 / (m6.gds + m7.gds)
         c1, ctl = value("c1_ff") * 1e-15, value("ctl_ff") * 1e-15
@@ -207,13 +206,14 @@ class Model:
         result["ugb"] = Figure(crossing / (2 * math.pi) * 1e-6, "MHz")
         result["phase_margin"] = Figure(thesis.phase_margin(crossing, poles, tau), "deg")
         result["supply_current"] = Figure((conditions.ibias + i5 + i7) * 1e6, "uA")
-        rise, fall = self.slew(devices, table_corner, vdd, bias, cc, wiring, crossing / (2 * math.pi),
-                               value("ctl_ff") * 1e-15)
+        rise, fall = self.slew(devices, table_corner, vdd, bias, cc, wiring, crossing / (2 * math.pi), ctl)
         result["slew_rise"] = Figure(rise, "V/us")
         result["slew_fall"] = Figure(fall, "V/us")
-        follower_fall = bias["i5"] / (cc + self.tail_junctions(devices, table_corner, vdd, bias) + wiring["tail"])
-        low, high = self.wake(devices, table_corner, vdd, bias, cc, value("c1_ff") * 1e-15, crossing / (2 * math.pi),
-                              follower_fall, wiring)
+
+        # Count the tail with Cc in full, as the slew bench's fall does at its feedback factor. The
+        # first kelmo point's follower fell at 12.5 V/us in its wake, where I5/Cc alone was 16.6.
+        follower_fall = i5 / (cc + self.tail_junctions(devices, table_corner, vdd, bias) + wiring["tail"])
+        low, high = self.wake(devices, table_corner, vdd, bias, cc, c1, crossing / (2 * math.pi), follower_fall, wiring)
         result["wake_from_low"] = Figure(low, "us")
         result["wake_from_high"] = Figure(high, "us")
         result["offset_3sigma"] = Figure(self.offset(devices, table_corner, vdd, bias) * 1e3, "mV")

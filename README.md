@@ -2,7 +2,7 @@
 
 kelmo sizes compensated CMOS amplifiers on SKY130 with the equation-driven method of the thesis "Design of Op-Amp for Analog to Digital Converters" (Roorkee, 2007), and proves each sizing on a block that is drawn, extracted and signed off. The first block is a two-stage Miller OTA with power-down, made for the integrators of a switched-capacitor delta-sigma modulator that sleeps between conversions.
 
-This release holds the OTA's first cut. Its sizes were picked by hand from the plan's budget, and kelmo's own sizing will replace them. The design point in `cells/ota/design.toml` is the one file that holds the sizes. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from it, and the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators.
+This release holds the OTA as kelmo sizes it. `kelmo size` reads the locked specification and writes the design point `cells/ota/design.toml`, the one file that holds the sizes, with its predicted figures at every corner. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from the design point, the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators, and `kelmo compare` sets the prediction beside the sign-off run. The third design point that `kelmo size` wrote is the signed-off one (see "Sizing" below).
 
 ## Set-up
 
@@ -12,7 +12,8 @@ You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLa
 |---|---|
 | `make` | installs the Python packages that are missing, writes the netlist and the layout parameters, draws the layout into `build/ota/` and runs the sign-off |
 | `make test` | installs the Python packages that are missing, builds the gm/ID tables if they are not there and runs the tests |
-| `make tables` | sweeps the kit's transistors into gm/ID tables in `build/tables/` |
+| `make tables` | sweeps the kit's transistors into gm/ID tables and its Rc and Cc devices at every corner, in `build/tables/` |
+| `make size` | sizes the OTA into `build/ota/design.toml` and checks that the committed design point is the same |
 | `make gp1-report` | fits the GP1 output-conductance law to the tables and writes `doc/gp1.rst` |
 | `make pelgrom-report` | fits the Pelgrom coefficients from the kit's mismatch models and writes `doc/pelgrom.rst` |
 
@@ -36,17 +37,17 @@ With `pd` high, a PMOS switch pulls the bias node to vdd and an NMOS switch pull
 
 | Device | Kind | Finger W x L (um) | Fingers |
 |---|---|---|---|
-| M1, M2 | pfet_01v8 | 5 x 0.5 | 8 each |
-| M3, M4 | nfet_01v8 | 5 x 2 | 1 each |
-| M5 | pfet_01v8 | 5 x 1 | 5 |
-| M6 | nfet_01v8 | 6 x 0.5 | 6 |
-| M7 | pfet_01v8 | 5 x 1 | 16 |
-| M8 | pfet_01v8 | 5 x 1 | 2 |
+| M1, M2 | pfet_01v8 | 7 x 0.4 | 14 each |
+| M3, M4 | nfet_01v8 | 7 x 1 | 2 each |
+| M5 | pfet_01v8 | 7 x 0.6 | 4 |
+| M6 | nfet_01v8 | 7 x 0.25 | 15 |
+| M7 | pfet_01v8 | 7 x 0.6 | 12 |
+| M8 | pfet_01v8 | 7 x 0.6 | 2 |
 | power-down switches and inverter | pfet_01v8, nfet_01v8 | 1 x 0.5 (inverter NMOS 0.5 x 0.5) | 1 |
-| Rc | res_xhigh_po | 5.73 x 2.08 | |
-| Cc | cap_mim_m3_1 | 24.5 x 24.5 | |
+| Rc | res_xhigh_po | 5.73 x 2 | |
+| Cc | cap_mim_m3_1 | 23 x 23 | |
 
-The tail M5 carries 25 uA and M7 80 uA. M7 was raised from the plan's 60 uA because the extracted OTA then kept only 56.9 degrees of phase margin at ff and 125 C. Rc is 765 Ohm, which is 1/gm6 at tt and 27 C (gm6 = 1.31 mS in an ngspice operating point of the follower). The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+kelmo predicts 19.4 uA in the tail M5 and 61.6 uA in M7 at tt and 27 C, and 92.2 uA from vdd at its worst corner. Rc is 737 Ohm, which is 1/gm6 at tt and 27 C. The input pair is a pfet_01v8 and not the lvt device: at VCM = 0.3 V the pair keeps 0.24 V or more of eq 27's margin and M5 keeps 0.06 V or more of eq 28's at every corner (ss_m40_1v62 is the least), so the fallback of the plan is not needed. The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
 
 The layout is placed in three rows. The input pair is a common centroid (ABBA over BAAB) with a dummy at each end, inside its own n-tap guard ring on the tail. M5, M7 and M8 are interdigitated in one diffusion with dummies inside the vdd n-tap ring. M3, M4 and M6 sit with their dummies and Rc inside the vss p-tap ring, and Cc is placed to the right of the rows. Each dummy is tied to the net of the diffusion it shares, so LVS drops it.
 
@@ -180,6 +181,39 @@ The figures come from `make pelgrom-report` at commit 1906917. The direct run is
 
 The kit varies only the threshold of these devices, so A_beta is a by-product of the threshold draw and adds under 0.04% to sigma of dVGS at gm/ID = 5 /V. The kit's nfet_01v8 scales its threshold draw by a factor of W and L (1.16 at 5 x 0.5 um, 1.02 at 10 x 2 um), so its sigma follows 1/sqrt(WL) only to within -6% to +8% over the fitted sizes. The pfet_01v8 follows it to within 2%.
 
+## Sizing
+
+`kelmo size cells/ota/sizing.toml` sizes the OTA for the least supply current that holds every binding row of `signoff/ota.limits.toml`, with the margins of `cells/ota/sizing.toml`, at all thirteen corners of `signoff/ota.toml`. It writes `cells/ota/design.toml`, which names the command that wrote it, and `cells/ota/prediction.csv`, every figure kelmo predicts at every corner. The figures come from the thesis's constraint model on the gm/ID tables, with Cc and Rc at each corner and the last layout's wiring from `cells/ota/parasitics.toml`. `doc/sizing.rst` describes the model, the margins and the search, and the sizing file's keys are commented where they are set.
+
+A specification that no design on the finger grid meets ends with exit code 1, no file written, and the rows that fall short and those that bind:
+
+    kelmo size tests/cases/sizing/sizing_infeasible.toml
+    kelmo: the search found no design on the finger grid that meets every target; the closest, at 180.1 uA, falls short in:
+      ugb at tt_27: 53.35 against 216 MHz (-75.3%)
+      ...
+
+`kelmo compare PREDICTION VALUES --tolerances cells/ota/sizing.toml` prints each predicted figure beside the values of a `signoff run` or `signoff sim` (`build/signoff/ota/spec/values.csv`) with its error, and lists last every figure past its tolerance (gain 1 dB, unity-gain frequency and slew 5%, phase margin 3 degrees, current 5%, wake 20%). It exits with 1 when a figure is past its tolerance and with 2 when an input cannot be read. `kelmo predict DESIGN --sizing cells/ota/sizing.toml --out FILE` predicts any other design point, such as the hand-sized one in `tests/cases/design_hand.toml`.
+
+The design point above is kelmo's third. Each was run unchanged through the layout and `signoff run`, and between runs only the model and its inputs changed. The first failed phase_margin at five corners (51.8 degrees at ss_m40_rclow), and the second and third met every row. `doc/sizing.rst` gives the attempt table. The prediction of the third against its run (commit f3a3bda, `tests/fixtures/sizing_attempt3_values.csv`) reads, at each row's limiting corner:
+
+| Row | Corner | Predicted | Simulated | Error over the 13 corners | Tolerance |
+|---|---|---|---|---|---|
+| dc_gain | ff_125_1v62 | 62.03 dB | 62.68 dB | -0.6 to +1.1 dB | 1 dB |
+| ugb | ff_125_rchigh | 16.48 MHz | 16.31 MHz | +0.8% to +1.5% | 5% |
+| phase_margin | ff_125 | 59.1 deg | 60.4 deg | -1.4 to -0.8 deg | 3 deg |
+| slew_rise | ss_125 | 14.82 V/us | 14.77 V/us | -1.9% to +5.1% | 5% |
+| slew_fall | ss_m40_1v62 | 13.54 V/us | 13.33 V/us | -0.1% to +1.9% | 5% |
+| wake_from_low | ss_m40_rclow | 0.094 us | 0.094 us | -1.5% to +22.2% | 20% |
+| wake_from_high | ss_m40 | 0.247 us | 0.248 us | -3.0% to +0.2% | 20% |
+| supply_current | ff_125 | 92.17 uA | 92.13 uA | -0.1% to +0.2% | 5% |
+| offset_3sigma | tt_27 | 8.70 mV | 5.60 mV | +55% | none |
+| cmrr_1k | tt_27 | 80.3 dB | 77.8 dB | +3.2% | none |
+| psrr_1k | ss_m40_1v62 | 78.6 dB | 79.5 dB | -3.2% to -0.3% | none |
+| pd_current | ff_125 | 0.002 nA | 0.089 nA | -97% to -100% | none |
+| area | bounding box | 2350 um2 | 2403 um2 | -2.2% | none |
+
+Five figures lie past their tolerance, and each stands in `signoff/pending` as a listed miss: the gain at ss_m40, ss_m40_1v62 and ss_m40_rclow (about 1.1 dB high), the rising slew at ff_m40 (5.1% high) and the wake from vss at ff_125_rchigh (22% long). The offset, CMRR and power-down current have no tolerance, and `doc/sizing.rst` says what their predictions leave out. The same model predicts the hand-sized point's last run (commit 9c75ff5) within every tolerance.
+
 ## Worked example
 
 `examples/thesis_0p8um/` rebuilds the thesis's own 0.8 um op-amp from the netlist and level-1 cards of its Appendix C, simulates it in ngspice as its Chapter 5 does, and sets kelmo's prediction and a recomputation of its section 4.3 beside the thesis's figures. Its README gives the table. With Rc = 1/gm6, kelmo's gain is within 0.4 dB and its unity-gain frequency within 3.5% of ngspice. Its phase margin is 6.5 degrees low and eq 56's single slew rate misses both edges, which are listed misses. The thesis's simulated margin and unity-gain frequency match the circuit with Rc = 1/gm6 and not its netlist as printed, which is unstable with Rc = 500 kOhm.
@@ -188,27 +222,36 @@ The kit varies only the threshold of these devices, so A_beta is a by-product of
 
 `signoff` is a tool this project needs, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, the one list of open items, which CI prints.
 
-`signoff run signoff/ota.toml` runs the kit's DRC, LVS and extraction on the layout, and then every bench on the extracted netlist at the nine locked corners and at one corner of the project's own, ss at -40 C and 1.62 V, where the input pair has the least headroom. The limits are locked in `signoff/ota.limits.toml`. To run one bench on the schematic while you design, use `signoff sim signoff/ota.toml loop --schematic`.
+`signoff run signoff/ota.toml` runs the kit's DRC, LVS and extraction on the layout, and then every bench on the extracted netlist at the nine locked corners and at four corners of the project's own. The layout is extracted with wire resistance as well as capacitance (`parasitics = "rc"`). The limits are locked in `signoff/ota.limits.toml`. To run one bench on the schematic while you design, use `signoff sim signoff/ota.toml loop --schematic`.
+
+The locked corners pair slow devices with high resistors and capacitors and fast devices with low ones. The project's corners cross the specification's ranges that the locked ones leave out:
+
+| Corner | Devices, passives, vdd | Why it is there |
+|---|---|---|
+| ss_m40_1v62 | ss, -40 C, high, 1.62 V | the input pair's least headroom, where M5's margin (eq 28) is least |
+| ss_m40_rclow | ss, -40 C, low, 1.8 V | a small Cc raises gm1/Cc against the slow output pole, and Rc under 1/gm6 leaves a right-half-plane zero; kelmo's first design point had its least phase margin here |
+| ff_125_rchigh | ff, 125 C, high, 1.8 V | a large Cc against the fast devices' least gm1; this design point has its least unity-gain frequency here |
+| ff_125_1v62 | ff, 125 C, low, 1.62 V | the least room for M6 and M7 at the output; this design point has its least gain here |
 
 ### Results
 
-These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point, at the nine locked corners and ss_m40_1v62. Every binding row is met.
+These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point (commit f3a3bda), at all thirteen corners. Every binding row is met.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 68.6 dB | ff_125 |
-| ugb | at least 15 MHz | 16.66 MHz | ss_125 |
-| phase_margin | at least 55 deg | 61.9 deg | ff_125 |
-| slew_rise | at least 10 V/us | 16.3 V/us | ss_125 |
-| slew_fall | at least 10 V/us | 15.5 V/us | ss_m40_1v62 |
-| wake_from_low | at most 2 us | 0.10 us | ss_m40_1v62 |
-| wake_from_high | at most 2 us | 0.22 us | ss_m40 |
-| supply_current | at most 200 uA | 115.7 uA | ff_125 |
-| offset_3sigma (stretch) | within 10 mV | -7.48 mV | tt_27, 40 samples |
-| cmrr_1k (stretch) | at least 60 dB | 66.4 dB | tt_27, sample 23 |
-| psrr_1k (stretch) | at least 60 dB | 68.1 dB | ss_m40_1v62 |
-| pd_current (stretch) | at most 100 nA | 1.0 nA | ff_125 |
-| area (stretch) | at most 20000 um2 | 2429 um2 | bounding box |
+| dc_gain | at least 60 dB | 62.7 dB | ff_125_1v62 |
+| ugb | at least 15 MHz | 16.31 MHz | ff_125_rchigh |
+| phase_margin | at least 55 deg | 60.4 deg | ff_125 |
+| slew_rise | at least 10 V/us | 14.8 V/us | ss_125 |
+| slew_fall | at least 10 V/us | 13.3 V/us | ss_m40_1v62 |
+| wake_from_low | at most 2 us | 0.094 us | ss_m40_rclow |
+| wake_from_high | at most 2 us | 0.25 us | ss_m40 |
+| supply_current | at most 200 uA | 92.1 uA | ff_125 |
+| offset_3sigma (stretch) | within 10 mV | 5.60 mV | tt_27, 40 samples |
+| cmrr_1k (stretch) | at least 60 dB | 77.8 dB | tt_27, sample 24 |
+| psrr_1k (stretch) | at least 60 dB | 79.5 dB | ss_m40_1v62 |
+| pd_current (stretch) | at most 100 nA | 0.09 nA | ff_125 |
+| area (stretch) | at most 20000 um2 | 2403 um2 | bounding box |
 
 ## Testbenches
 
@@ -235,15 +278,16 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 57.3 deg at ff_m40 |
-| m6_half_width_gain | the same patch | spec:dc_gain | missed: 66.2 dB at ff_125 |
-| rc_open | the via that joins Rc to Cc left out | spec:phase_margin | caught: -24.6 to -28.6 deg |
-| rc_open_wake | the same patch | spec:wake_from_high | caught: never settles (5 us) |
-| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | caught: 54.1 deg at ff_m40 |
-| mim_spacing | a second MiM plate 0.5 um from Cc | drc | caught: capm.2a |
+| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 60.2 deg at ff_125 |
+| m6_half_width_gain | the same patch | spec:dc_gain | missed: 62.5 dB at ff_125_1v62 |
+| rc_open | the via that joins Rc to Cc left out | spec:phase_margin | caught |
+| rc_open_wake | the same patch | spec:wake_from_high | caught |
+| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | missed: 55.6 deg at ss_m40_rclow |
+| mim_spacing | a second MiM plate 0.5 um from Cc | drc | caught |
 | slew_min_max | the slew rate of eq 56 in `kelmo.thesis` takes the greater term, not the lesser | the two slew tests of `tests/test_thesis.py`, one with each term limiting | caught: both fail |
+| slew_min_max_sizing | the same patch | the test in `tests/test_ota.py` that the sizing's rising slew takes the lesser term | caught |
 
-The two M6 faults are listed misses in `signoff/pending`. With 80 uA in the second stage, halving W6 leaves gm6 high enough for both rows, and the design is not weakened to catch them. rc_shorted is caught by less than one degree, so watch its margin when the sizing changes. The guard-ring fault waits for the project's own guard-ring rule.
+The results are those of `signoff run` at commit f3a3bda. The three faults that are missed are listed misses in `signoff/pending`, and the design is not weakened to catch them. M6 is fifteen fingers of 0.25 um in moderate inversion. Halving their width lowers gm6 by only 4% and C1 by 30% at ff_125 (kelmo's prediction), so the output pole does not fall, and the fault costs only 0.2 degrees and 0.2 dB. kelmo predicted the patched design within its tolerances (59.1 degrees and 61.8 dB at the worst corners), so the miss was known before the run. With Rc bridged, the right-half-plane zero at gm6/Cc costs 6 degrees at ss_m40_rclow, 0.6 degrees short of failing. On the hand-sized point rc_shorted was caught by 0.9 degrees. The guard-ring fault waits for the project's own guard-ring rule.
 
 ## Tests
 
@@ -258,3 +302,7 @@ The device tables have tests of their own. The sweep's decks, raw files and tabl
 The GP1 fit must recover an exact power law on made-up tables, and the unit conversion is checked against the thesis's eq 20 worked by hand. Points just inside and just outside each band, length and gm/ID edge are kept and dropped, the median runs on odd and even counts, and the worst error and the worst corner are picked with unequal values in both orders. A missing table, a garbled or incomplete regions file and a band with no points must fail. The Pelgrom fit is checked by hand on made-up samples, and its second simulation of diode-connected pairs must agree within its stated tolerance, which has a case just inside and just outside it. A missing or garbled coefficient file and an ngspice run that fails or prints too few samples must fail.
 
 The worked example has its own tests. The extraction of Appendix C runs on a committed excerpt of the reference copy and must give the committed fixtures exactly, and each of twelve garbled forms of a line (a node or value missing, a stray word, an undefined model or subcircuit, a name used twice) must fail with a message. The example's benches run on behavioural op-amps with the thesis's pins whose gain, margin, rejection, slew on each edge and ranges are worked by hand, with the unequal edges and limits in both orders. `tests/test_thesis_recompute.py` holds the recomputation of section 4.3 to arithmetic written in the test, and `tests/test_thesis_example.py` holds kelmo's prediction to ngspice as the example's README describes.
+
+The sizing has tests of its own. `kelmo size` must fail with a message and write nothing on a garbled sizing file, on a sizing file with a bad entry (a margin, a start off the grid, a resistor width the kit lacks, an unknown key), on limits with a row missing, on limits of the kit `nokit` or with a limit of the wrong sense, and on the sizing file's kit `nokit`. The infeasible case of `tests/cases/sizing/` asks for 200 MHz into 2 pF within 200 uA, and must end with exit code 1 and name the unity-gain frequency and the supply current. A one-corner sizing must write both files. The search runs on a made-up model whose least current is known, with its corners in both orders. The targets and the slack have a case just inside and just past each kind of limit. `tests/test_ota.py` holds kelmo's supply current, gain, unity-gain frequency, phase margin, falling slew and wake to hand calculations at tt_27 on the hand-sized point, each tight enough to catch a factor of two, and checks that the rising slew takes the lesser term of eq 56 (the fault slew_min_max_sizing breaks that test). `tests/test_prediction_errors.py` holds the committed prediction to the signed-off run, the hand-sized point's prediction to its run, and the prediction of the m6_half_width patch to the loop bench on its layout, row by row within the compare tolerances, with the listed misses as strict expected failures. It also checks that the committed prediction is what kelmo predicts for the committed design point now.
+
+`kelmo compare` must fail with exit code 2 on a missing values file, a garbled line in each input, a corner or a row that the prediction lacks, and a bad tolerance, and each kind of tolerance has a figure just inside and just past it. The worst of several values at one corner is picked for each sense with unequal values in both orders. The passives' fit recovers made-up numbers, and a resistor and a MiM off the fitted sizes are simulated in ngspice on the kit's own corner sections and must agree within 1%. The sheet resistance and the MiM's area capacitance are held to the kit's stated values within 20%. The wiring table is read from small extracted netlists written by hand, with and without resistance, and each garbled or missing input must fail.
