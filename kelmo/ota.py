@@ -343,9 +343,10 @@ class Model:
         m6 = self._point("m6", devices["m6"], corner, bias["i7"], conditions.vcm)
         m4 = self._point("m4", devices["m4"], corner, i5 / 2, m6.vgs)
         systematic = (m1.gds + m4.gds) * (m6.vgs - m3.vgs) / m1.gm
+        # The coefficients are of a pair's difference (doc/pelgrom.rst), so each pair counts once
         pair = conditions.avt_p ** 2 / (devices["m1"].w * devices["m1"].l)
         mirror = (m3.gm / m1.gm) ** 2 * conditions.avt_n ** 2 / (devices["m3"].w * devices["m3"].l)
-        sigma = math.sqrt(2 * pair + 2 * mirror)
+        sigma = math.sqrt(pair + mirror)
         return abs(systematic) + 3 * sigma
 
     # Supply current with pd high
