@@ -7,7 +7,7 @@ DESIGN = cells/ota/design.toml
 
 .PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean
 
-all: deps netlist layout signoff
+all: deps tables size netlist layout signoff
 
 # Install what is missing
 deps:

@@ -10,7 +10,7 @@ belongs to a part not built yet is named as planned, and its row stays in ``sign
 Runs named here are those of the first OTA cut, the hand-sized design point now kept in
 ``tests/cases/design_hand.toml`` (``signoff sim signoff/ota.toml BENCH --schematic`` and
 ``signoff run signoff/ota.toml`` up to commit 9c75ff5), unless a row names kelmo's design point
-of commit f3a3bda.
+of commit e671fb0.
 
 Limits, errors and mode changes
 -------------------------------
@@ -50,16 +50,16 @@ Limits, errors and mode changes
      - medium
      - Expected as a listed miss if it is not caught. kelmo predicts the patched design. The
        design is not weakened.
-     - Run: on kelmo's design point (commit f3a3bda) the fault m6_half_width keeps 60.2 degrees
-       at ff_125 (intact 60.4) and 62.5 dB at ff_125_1v62 (intact 62.7), so neither
-       phase_margin nor dc_gain fails. Both entries are listed misses under
+     - Run: on kelmo's design point (commit e671fb0) the fault m6_half_width keeps 57.0 degrees
+       at ss_m40_rclow (intact 58.8 there) and 62.2 dB at ff_125_1v62 (intact 62.6), so
+       neither phase_margin nor dc_gain fails. Both entries are listed misses under
        ``ota:faults:m6_half_width`` and ``ota:faults:m6_half_width_gain``. kelmo predicted the
-       patched design at 59.1 degrees and 61.8 dB, and every loop figure of
+       patched design at 58.7 degrees and 61.6 dB at its least, and every loop figure of
        ``signoff sim ... loop`` on the patched layout lies within the compare tolerances at
-       every corner (``tests/test_prediction_errors.py``). M6 is fifteen 0.25 um fingers in
-       moderate inversion, so halving their width lowers gm6 by 4% and C1 by 30%. On the
-       hand-sized point (commit 9c75ff5) it kept 57.3 degrees and 66.2 dB, and kelmo now
-       predicts 65.5 dB there.
+       every corner (``tests/test_prediction_errors.py``). M6 is seven 0.25 um fingers, and
+       halving their width lowers gm6 by 9% and C1 by 31% at ss_m40_rclow (kelmo's
+       prediction), so the output pole falls only 4%. On the hand-sized point (commit 9c75ff5)
+       it kept 57.3 degrees and 66.2 dB, and kelmo now predicts 65.5 dB there.
    * - L4 PTAT bias has no headroom
      - A pfet mirror, nfet and pnp stack needs 2.68 V at ss_m40.
      - high (second ring)
@@ -104,25 +104,27 @@ Budgets
      - medium
      - Size at the worst corner of each row.
      - The loop bench runs at all thirteen corners. kelmo sizes at the worst corner of each
-       row. The signed-off point reads 16.31 MHz at its least, at ff_125_rchigh (ss_125 reads
-       more), and kelmo predicted 16.48 MHz there. The hand-sized point read 16.66 MHz at ss_125.
+       row. The signed-off point reads 16.02 MHz at ss_125, its least, and kelmo predicted
+       16.29 MHz there. The hand-sized point read 16.66 MHz at ss_125.
    * - B4 m6_half_width (as L3)
      - With W6 halved the margin stays at 62 degrees or more while the gain falls to 58.8 dB at
        ss_125.
      - medium
      - As L3.
-     - As L3. On the hand-sized point rc_shorted was caught at 54.1 degrees at ff_m40. On
-       kelmo's point it keeps 55.6 degrees at ss_m40_rclow and is a listed miss
-       (``ota:faults:rc_shorted``).
+     - As L3. rc_shorted is caught at 53.6 degrees at ss_m40_rclow on kelmo's point, and was
+       caught at 54.1 degrees at ff_m40 on the hand-sized point. On kelmo's third point, which
+       was not signed off, it kept 55.6 degrees.
    * - B5 Offset has no margin
      - 3 sigma is 9.7 mV against 10 mV.
      - low (stretch row)
      - Enlarge M3 and M4, add a Pelgrom model to kelmo.
-     - The offset bench runs 40 samples in every sign-off. On this design point the pair
-       dominates, so the pair was doubled to 40 um and the spread fell from 3.41 to 2.50 mV
-       (one sigma, schematic). After extraction the mean and 3 sigma span -7.48 to +6.60 mV.
-       ``make mc`` and the Pelgrom model are planned and stay open under ``kelmo:bench:mc``
-       and ``kelmo:model:gmid_tables``.
+     - The offset bench runs 40 samples in every sign-off. On the hand-sized point the pair was
+       doubled to 40 um, and after extraction the mean and 3 sigma spanned -7.48 to +6.60 mV.
+       kelmo now predicts the mean plus 3 sigma from the Pelgrom coefficients of
+       ``doc/pelgrom.rst`` and sizes it to 9 mV or less. On kelmo's point it predicts 8.91 mV,
+       and the run reads 9.04 mV (-8.91 to +9.04 mV), inside the 10 mV of the stretch row with
+       less margin than the hand-sized point, since the sizing spends the margin on current.
+       ``make mc`` is planned and stays open under ``kelmo:bench:mc``.
 
 Ordinary operation
 ------------------
@@ -150,9 +152,9 @@ Ordinary operation
        ``kelmo.thesis`` adds the zero 1 - s Cc (1/gm6 - Rc) to the magnitude and to every margin
        sum, and takes p4 as 1/(Rc C1). ``tests/test_thesis.py`` and ``tests/test_predict.py``
        check it by hand at gm6 Rc of 0.57 and 1.6. ``kelmo size`` draws Rc as 1/gm6 at tt_27
-       (737 Ohm on the signed-off point) and takes Rc at every corner from the kit's resistor
-       corners, so gm6 Rc runs from 0.66 to 1.36. On the signed-off run kelmo's phase margin
-       lies 0.8 to 1.4 degrees under the loop bench and its unity-gain frequency 0.8% to 1.5%
+       (980 Ohm on the signed-off point) and takes Rc at every corner from the kit's resistor
+       corners, so gm6 Rc runs from 0.67 to 1.35. On the signed-off run kelmo's phase margin
+       lies 0.6 to 1.3 degrees over the loop bench and its unity-gain frequency 1.0% to 2.0%
        over it at all thirteen corners (``doc/sizing.rst``).
    * - O3 Reset fights the waking OTA (as L1)
      - An OTA with M6 on sinks about 1 mA through the reset gate.
@@ -179,8 +181,8 @@ Ordinary operation
        size. kelmo looks gds up at each device's VDS and holds VDS6 - VDSsat6 of 0.1 V or more
        at VCM at every corner. The unit case of W6 halved on the hand-sized point predicts
        65.5 dB at ff_125, not under 60 dB, and the fault run on that point gave 66.2 dB, so the
-       case as stated does not hold at these sizes. kelmo's dc_gain lies 0.2 dB over loop.gain_db at
-       tt_27 and 0.8 dB over it at ss_125 on the signed-off point, inside the finding's 2 dB, and
+       case as stated does not hold at these sizes. kelmo's dc_gain lies 0.1 dB over loop.gain_db at
+       tt_27 and 0.7 dB over it at ss_125 on the signed-off point, inside the finding's 2 dB, and
        within 0.6 dB at both on the hand-sized point.
 
 Second reading
@@ -221,8 +223,8 @@ Second reading
      - Run ss_m40 at 1.62 V, as a corner of the OTA's own configuration.
      - Run: ``signoff run signoff/ota.toml`` at the corner ``ss_m40_1v62``, which
        ``signoff/ota.toml`` adds, read 76.0 dB, 24.1 MHz and 69.8 degrees on the hand-sized
-       point, and reads 67.6 dB, 22.4 MHz and 69.4 degrees on kelmo's point (commit f3a3bda),
+       point, and reads 67.8 dB, 22.4 MHz and 66.6 degrees on kelmo's point (commit e671fb0),
        with every other binding row met. kelmo holds eq 28's margin of M5 at 50 mV or more
-       there and predicts 63 mV on its point. The other crossings (ss_m40_rclow, ff_125_rchigh,
+       there and predicts 57 mV on its point. The other crossings (ss_m40_rclow, ff_125_rchigh,
        ff_125_1v62) are corners of ``signoff/ota.toml`` too, and every binding row is met at
        each.

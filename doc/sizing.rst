@@ -8,7 +8,7 @@ inputs in ``cells/ota/sizing.toml``, and writes ``cells/ota/design.toml`` and th
 
     kelmo size cells/ota/sizing.toml
 
-The search takes about 2.5 minutes on one core. ``make size`` runs it into ``build/ota/`` and
+The search takes about 3.5 minutes on one core. ``make size`` runs it into ``build/ota/`` and
 checks that the committed design point is the one it writes, which is how CI runs it.
 
 The model
@@ -117,15 +117,17 @@ of the project's own.
      - Why it is there
    * - ss_m40_1v62
      - ss, -40 C, high, 1.62 V
-     - the input pair's least headroom; M5's margin of eq 28 binds here
+     - the input pair's least headroom; M5's margin of eq 28 is least here, and so are the
+       signed-off point's slew rates
    * - ss_m40_rclow
      - ss, -40 C, low, 1.8 V
      - a small Cc raises gm1/Cc against the slow output pole, and Rc below 1/gm6 leaves a
-       right-half-plane zero; the first design point had its least phase margin here
+       right-half-plane zero; the first design point had its least phase margin here, and
+       rc_shorted fails here first
    * - ff_125_rchigh
      - ff, 125 C, high, 1.8 V
-     - a large Cc with the fast devices' lowest gm1; the signed-off point has its least
-       unity-gain frequency here
+     - a large Cc with the fast devices' lowest gm1; the second and third design points had
+       their least unity-gain frequency here
    * - ff_125_1v62
      - ff, 125 C, low, 1.62 V
      - the least room for M6 and M7 at the output; the signed-off point has its least gain here
@@ -138,7 +140,7 @@ signoff/ota.toml`` on a clean clone of its commit. Between attempts only the mod
 inputs changed, and the design point was written by ``kelmo size`` each time. The prediction
 errors are ``kelmo compare`` of each commit's ``cells/ota/prediction.csv`` against its run's
 ``spec/values.csv``. The runs' values are kept in ``tests/fixtures/sizing_attempt1_values.csv``
-to ``sizing_attempt3_values.csv``.
+to ``sizing_attempt4_values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -172,21 +174,37 @@ to ``sizing_attempt3_values.csv``.
        wiring of this attempt's layout
    * - 3, commit f3a3bda
      - M1, M2 14 x 7/0.4; M3, M4 2 x 7/1; M6 15 x 7/0.25; M5, M7, M8 4, 12, 2 x 7/0.6; Cc 23 um;
-       92.2 uA predicted, 92.1 uA simulated
-     - none
-     - Five figures lie past their tolerance (below).
-     - nothing; this is the signed-off point
+       92.2 uA predicted
+     - none; least phase margin 60.4 deg at ff_125
+     - The offset counted each Pelgrom pair twice, while the coefficients of
+       ``doc/pelgrom.rst`` are already of a pair's difference, so it read 8.7 mV against 5.6 mV
+       simulated. Its target bound the sizing and kept the pair at 14 fingers.
+     - Each pair counted once, and the wiring of this attempt's layout
+   * - 4, commit e671fb0
+     - M1, M2 6 x 7/0.4; M3, M4 1 x 7/1; M6 7 x 7/0.25; M5, M7, M8 4, 14, 3 x 7/0.6;
+       Cc 18.5 um; 71.9 uA predicted, 71.8 uA simulated
+     - none; least phase margin 58.6 deg at ff_125
+     - The rising slew was 5.5% to 10.3% high at ten corners. It is held by I7 on this point,
+       and I7 was taken at the quiescent output, while the bench times the rise between 0.6 and
+       1.2 V, where M7 has less VSD.
+     - I7 of the rise taken at the middle of the timed window
+   * - 5, sizing only
+     - the same design point as attempt 4
+     - not run again, since the design point did not change
+     - Two figures lie past their tolerance (below).
+     - nothing; this is the signed-off point and its prediction
 
-The first design point failed one row. The third is the signed-off point, and the README
-gives its figures.
+The first design point failed one row. The fourth is the signed-off point, and the README
+gives its figures. Between the first and the fourth the supply current fell from 92.6 uA to
+71.9 uA, most of it at the fourth, once the offset was counted right.
 
 Prediction against the signed-off run
 -------------------------------------
 
 ``kelmo compare cells/ota/prediction.csv build/signoff/ota/spec/values.csv --tolerances
-cells/ota/sizing.toml`` on the run of attempt 3 (commit f3a3bda, kept as
-``tests/fixtures/sizing_attempt3_values.csv``) gives these rows. The error range runs over the
-thirteen corners, and the figures at the row's limiting corner are shown.
+cells/ota/sizing.toml`` with the prediction of attempt 5 on the run of attempt 4 (commit
+e671fb0, kept as ``tests/fixtures/sizing_attempt4_values.csv``) gives these rows. The error
+range runs over the thirteen corners, and the figures at the row's limiting corner are shown.
 
 .. list-table::
    :header-rows: 1
@@ -199,96 +217,92 @@ thirteen corners, and the figures at the row's limiting corner are shown.
      - Tolerance
    * - dc_gain
      - ff_125_1v62
-     - 62.03 dB
-     - 62.68 dB
-     - -0.6 to +1.1 dB
+     - 62.01 dB
+     - 62.65 dB
+     - -0.7 to +1.0 dB
      - 1 dB
    * - ugb
-     - ff_125_rchigh
-     - 16.48 MHz
-     - 16.31 MHz
-     - +0.8% to +1.5%
+     - ss_125
+     - 16.29 MHz
+     - 16.02 MHz
+     - +1.0% to +2.0%
      - 5%
    * - phase_margin
      - ff_125
-     - 59.1 deg
-     - 60.4 deg
-     - -1.4 to -0.8 deg
+     - 59.4 deg
+     - 58.6 deg
+     - +0.6 to +1.3 deg
      - 3 deg
    * - slew_rise
-     - ss_125
-     - 14.82 V/us
-     - 14.77 V/us
-     - -1.9% to +5.1%
+     - ss_m40_1v62
+     - 13.16 V/us
+     - 12.89 V/us
+     - +0.4% to +5.6%
      - 5%
    * - slew_fall
      - ss_m40_1v62
-     - 13.54 V/us
-     - 13.33 V/us
-     - -0.1% to +1.9%
+     - 13.95 V/us
+     - 13.88 V/us
+     - -2.0% to +0.6%
      - 5%
    * - wake_from_low
-     - ss_m40_rclow
-     - 0.094 us
-     - 0.094 us
-     - -1.5% to +22.2%
+     - ss_m40_1v62
+     - 0.099 us
+     - 0.101 us
+     - -12.4% to +10.2%
      - 20%
    * - wake_from_high
      - ss_m40
-     - 0.247 us
-     - 0.248 us
-     - -3.0% to +0.2%
+     - 0.233 us
+     - 0.238 us
+     - -3.7% to -0.8%
      - 20%
    * - supply_current
      - ff_125
-     - 92.17 uA
-     - 92.13 uA
-     - -0.1% to +0.2%
+     - 71.85 uA
+     - 71.80 uA
+     - 0.0% to +0.3%
      - 5%
    * - offset_3sigma
      - tt_27
-     - 8.70 mV
-     - 5.60 mV
-     - +55%
+     - 8.91 mV
+     - 9.04 mV
+     - -1.5%
      - none
    * - cmrr_1k
      - tt_27
-     - 80.3 dB
-     - 77.8 dB
-     - +3.2%
+     - 79.7 dB
+     - 76.1 dB
+     - +4.7%
      - none
    * - psrr_1k
      - ss_m40_1v62
+     - 78.1 dB
      - 78.6 dB
-     - 79.5 dB
-     - -3.2% to -0.3%
+     - -1.6% to +0.6%
      - none
    * - pd_current
      - ff_125
-     - 0.002 nA
-     - 0.089 nA
+     - 0.003 nA
+     - 0.098 nA
      - -97% to -100%
      - none
    * - area
      - bounding box
-     - 2350 um2
-     - 2403 um2
-     - -2.2%
+     - 1658 um2
+     - 2152 um2
+     - -23%
      - none
 
-Five figures lie past their tolerance, and each is a listed miss in ``signoff/pending``:
+Two figures lie past their tolerance, the rising slew at ff_m40 and ss_m40_rclow (5.6% high),
+and they stand in ``signoff/pending`` as the listed miss ``kelmo:miss:predict_slew_rise``.
 
-- ``kelmo:miss:predict_gain_ss``: dc_gain is 1.09 to 1.11 dB high at ss_m40, ss_m40_1v62 and
-  ss_m40_rclow. The error runs from +1.1 dB at ss to -0.6 dB at ff on both kelmo points, with
-  M6 at 0.25 um, and stays within 0.5 dB on the hand-sized point, whose M6 is 0.5 um long.
-- ``kelmo:miss:predict_slew_rise``: slew_rise is 5.1% high at ff_m40.
-- ``kelmo:miss:predict_wake_low``: wake_from_low is 22% long at ff_125_rchigh.
-
-The rows without a tolerance are printed only. The offset is the mean plus 3 sigma of the
-Pelgrom model against 40 samples, so it reads the model's sigma against a sample of it. The CMRR
-is eq 58 without mismatch, against the worst of 40 samples. The power-down current holds only
-the channels' leakage, while the simulated current is mostly junction leakage, which the tables
-do not hold.
+The rows without a tolerance are printed only. The offset is the Pelgrom model's mean plus
+3 sigma against 40 samples, so it reads the model against a sample of it. The CMRR is eq 58
+without mismatch, against the worst of 40 samples. The power-down current holds only the
+channels' leakage, while the simulated current is mostly junction leakage, which the tables do
+not hold. The area scales the wiring table's layout by the devices' footprint, and misses the
+rows and rings, which do not shrink with the devices.
 
 The hand-sized point
 --------------------
@@ -300,38 +314,39 @@ ss_m40_1v62) as ``tests/fixtures/hand_signoff_values.csv``::
     kelmo predict tests/cases/design_hand.toml --sizing cells/ota/sizing.toml --out build/hand.csv
     kelmo compare build/hand.csv tests/fixtures/hand_signoff_values.csv --tolerances cells/ota/sizing.toml
 
-With the model and wiring of attempt 3, every figure of the hand-sized point with a tolerance
-lies within it: gain within 0.5 dB, unity-gain frequency +1.8% to +3.9%, phase margin -1.8 to
--1.1 degrees, slew within 3%, current within 0.3% and wake within 21% (``tests/test_prediction_errors.py``).
-Its fingers are 5 um wide, which the tables do not hold exactly (``kelmo:miss:tables_finger_width``).
+With the model and wiring of attempt 5, every figure of the hand-sized point with a tolerance
+lies within it (``tests/test_prediction_errors.py``). Its fingers are 5 um wide, which the tables do not hold exactly (``kelmo:miss:tables_finger_width``).
 
 Faults on the signed-off point
 ------------------------------
 
-The faults ran in ``signoff run`` at commit f3a3bda. For m6_half_width, ``kelmo predict`` on
+The faults ran in ``signoff run`` at commit e671fb0. For m6_half_width, ``kelmo predict`` on
 the patched design point is held against ``signoff sim signoff/ota.toml loop`` on the patched
-and rebuilt layout (``tests/fixtures/m6_half_width_loop_values.csv``). Every figure of the
-loop lies within its tolerance at every corner.
+and rebuilt layout of the same commit (``tests/fixtures/m6_half_width_loop_values.csv``).
+Every figure of the loop lies within its tolerance at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
-     - Predicted at the worst corner
-     - Simulated at the worst corner
+     - Predicted, least over the corners
+     - Simulated, least over the corners
      - Result
    * - m6_half_width
-     - 59.1 deg at ff_125
-     - 60.2 deg at ff_125 (intact 60.4)
+     - 58.7 deg at ff_125
+     - 57.0 deg at ss_m40_rclow (intact 58.8 there)
      - missed, listed under ``ota:faults:m6_half_width``
    * - m6_half_width_gain
-     - 61.8 dB at ff_125_1v62
-     - 62.5 dB at ff_125_1v62 (intact 62.7)
+     - 61.6 dB at ff_125_1v62
+     - 62.2 dB at ff_125_1v62 (intact 62.6)
      - missed, listed under ``ota:faults:m6_half_width_gain``
    * - rc_shorted
      - not predicted
-     - 55.6 deg at ss_m40_rclow (intact 61.6 there)
-     - missed by 0.6 deg, listed under ``ota:faults:rc_shorted``
+     - 53.6 deg at ss_m40_rclow
+     - caught
+
+rc_shorted was missed on the third design point (55.6 degrees at ss_m40_rclow) and is caught on
+the fourth.
 
 Left open
 ---------

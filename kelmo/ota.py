@@ -251,9 +251,10 @@ class Model:
         dip = 0.5 * full * conditions.slew_cin / (conditions.slew_cf + conditions.slew_cin + input_capacitance)
         i5_rise, _ = self._current_at(devices["m5"], corner, bias["m8"].vgs, vdd - (conditions.vcm - dip + steered))
         i5_fall, _ = self._current_at(devices["m5"], corner, bias["m8"].vgs, vdd - (conditions.vcm + steered))
-        i7 = bias["i7"]
+        middle = (conditions.slew_from + conditions.slew_to) / 2
+        i7_rise, _ = self._current_at(devices["m7"], corner, bias["m8"].vgs, vdd - middle)
 
-        rise = thesis.slew_rate(i5_rise / 2, i7, cc, load)
+        rise = thesis.slew_rate(i5_rise / 2, i7_rise, cc, load)
         fall = i5_fall / (cc + tail * feedback)
         tau = 1 / (2 * math.pi * ugb_hz * feedback)
 

@@ -8,6 +8,25 @@ ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
+def run_deck(folder, deck, expected):
+    """Run one ngspice deck on one thread in a folder and return its printed figures, which must hold expected."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=10\n")
+    (folder / "direct.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or re.search(r"(?m)^(Error|.*failed!)", done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    missing = set(expected) - set(figures)
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(sorted(missing))}")
+    return figures
+
+
 def run_bench(bench, cell, folder, parameters=None, temperature=27):
     """Run a bench of benches/ on a cell netlist, as signoff does, and return its printed figures."""
     deck = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")

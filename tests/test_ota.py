@@ -1,6 +1,7 @@
 """Hand calculations against kelmo's prediction of the OTA."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -117,15 +118,17 @@ def test_wake_from_vdd_by_hand(model, typical):
 
 
 def test_rise_takes_the_lesser_term_of_eq_56(model, typical):
-    """With I7 starved, the rise follows I7 into Cc and the load, and never I5/Cc."""
+    """With M7 starved, the rise follows I7 into Cc and the load, and never I5/Cc."""
     point, corner, _ = typical
     devices = ota.transistors(point)
     bias = model.bias(devices, corner.devices, corner.vdd)
     wiring = model.parasitics.extra(point, model.tables, corner.devices, corner.vdd)
     cc = miller(model, point, corner)
-    starved = dict(bias, i7=bias["i5"] / 4)
-    rise, fall = model.slew(devices, corner.devices, corner.vdd, starved, cc, wiring, 1e12, 2.2e-12)
+
+    # Give M7 a quarter of M5's width, so that I7 is about I5/4
+    starved = dict(devices, m7=replace(devices["m7"], w=devices["m5"].w / 4))
+    rise, fall = model.slew(starved, corner.devices, corner.vdd, bias, cc, wiring, 1e12, 2.2e-12)
     tail_limit = bias["i5"] / cc / 1e6
-    print(f"rise {rise:.2f} V/us with I7 = I5/4, where I5/Cc alone gives {tail_limit:.2f} V/us")
+    print(f"rise {rise:.2f} V/us with W7 = W5/4, where I5/Cc alone gives {tail_limit:.2f} V/us")
     assert rise < 0.5 * tail_limit
     assert fall == pytest.approx(tail_limit, rel=0.1)

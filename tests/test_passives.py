@@ -1,9 +1,7 @@
 """Rc and Cc values at the passive corners."""
 
 import math
-import os
 import re
-import subprocess
 
 import pytest
 
@@ -13,6 +11,8 @@ from kelmo.design import RESISTOR_WIDTHS
 from kelmo.devices import ModelError
 from kelmo.passives import Passives, fit_capacitor, fit_resistor
 from kelmo.sweep import kit_library
+
+from spice import run_deck
 
 CONFIG = """
 [[corner]]
@@ -29,7 +29,6 @@ temp = 125
 res = "high"
 cap = "high"
 """
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # Stated by the kit: sw_sky130_fd_pr__res_xhigh_po_rs = 2000 Ohm per square in
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice (line 18, under the
@@ -240,20 +239,8 @@ print inphase quadrature
 .endc
 .end
 """
-    (folder / "direct.sp").write_text(deck)
     print(f"running ngspice on {width_um} x {length_um} um and {w_um} x {l_um} um at {section}, {temp} C")
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*failed!)", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    missing = {"current", "inphase", "quadrature"} - set(figures)
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(sorted(missing))}")
+    figures = run_deck(folder, deck, ("current", "inphase", "quadrature"))
     phase = math.degrees(math.atan2(figures["quadrature"], figures["inphase"]))
     assert abs(phase - 90) < 1, f"MiM current at {phase} degrees"
     return 0.1 / figures["current"], math.hypot(figures["inphase"], figures["quadrature"]) / (2 * math.pi * 1e6)

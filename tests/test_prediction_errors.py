@@ -11,7 +11,7 @@ from kelmo import compare
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "cells" / "ota" / "sizing.toml"
 PREDICTION = ROOT / "cells" / "ota" / "prediction.csv"
-SIGNED_OFF = ROOT / "tests" / "fixtures" / "sizing_attempt3_values.csv"
+SIGNED_OFF = ROOT / "tests" / "fixtures" / "sizing_attempt4_values.csv"
 HAND_VALUES = ROOT / "tests" / "fixtures" / "hand_signoff_values.csv"
 HAND = ROOT / "tests" / "cases" / "design_hand.toml"
 HALF_WIDTH_VALUES = ROOT / "tests" / "fixtures" / "m6_half_width_loop_values.csv"
@@ -35,11 +35,8 @@ def over(prediction, values, row):
 
 
 MISSES = {
-    "dc_gain": miss("predict_gain_ss", "dc_gain is predicted 1.09 to 1.11 dB high at ss_m40, ss_m40_1v62 and ss_m40_rclow"),
-    "slew_rise": miss("predict_slew_rise", "slew_rise is predicted 5.1% high at ff_m40"),
-    "wake_from_low": miss("predict_wake_low", "wake_from_low is predicted 22% long at ff_125_rchigh"),
+    "slew_rise": miss("predict_slew_rise", "slew_rise is predicted 5.6% high at ff_m40 and ss_m40_rclow"),
 }
-
 
 @pytest.mark.parametrize("row", [pytest.param(row, marks=MISSES[row]) if row in MISSES else row for row in ROWS])
 def test_signed_off_point_within_tolerance(row):
@@ -88,5 +85,5 @@ def half_width_prediction(tmp_path_factory):
 
 @pytest.mark.parametrize("row", ["dc_gain", "ugb", "phase_margin"])
 def test_half_width_m6_within_tolerance(half_width_prediction, row):
-    """The loop bench on the patched layout (signoff sim at commit f3a3bda) against kelmo's prediction."""
+    """The loop bench on the patched layout (signoff sim at commit e671fb0) against kelmo's prediction."""
     assert over(half_width_prediction, HALF_WIDTH_VALUES, row) == []

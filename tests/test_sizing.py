@@ -32,11 +32,14 @@ def test_the_project_sizing_file_reads():
     assert settings.groups["pair"].devices == ("m1", "m2")
 
 
-def test_garbled_sizing_file_fails(tmp_path):
-    result = size(CASES / "sizing_garbled.toml", "--design", tmp_path / "design.toml",
-                  "--prediction", tmp_path / "prediction.csv")
+@pytest.mark.parametrize("case, message", [
+    ("sizing_garbled.toml", "not a TOML file"),
+    ("sizing_nokit.toml", "kit nokit is not on this machine"),
+])
+def test_sizing_file_that_cannot_be_used_fails(tmp_path, case, message):
+    result = size(CASES / case, "--design", tmp_path / "design.toml", "--prediction", tmp_path / "prediction.csv")
     assert result.returncode != 0
-    assert "not a TOML file" in result.stderr
+    assert message in result.stderr
     assert not (tmp_path / "design.toml").exists()
 
 
@@ -80,14 +83,6 @@ def test_limit_of_the_wrong_sense_fails(tmp_path):
     print("supply current with a lower limit")
     with pytest.raises(sizing.SizingError, match="supply_current has a min limit"):
         sizing.read_limits(path)
-
-
-def test_kit_nokit_fails(tmp_path):
-    result = size(CASES / "sizing_nokit.toml", "--design", tmp_path / "design.toml",
-                  "--prediction", tmp_path / "prediction.csv")
-    assert result.returncode != 0
-    assert "kit nokit is not on this machine" in result.stderr
-    assert not (tmp_path / "design.toml").exists()
 
 
 # Specifications

@@ -1,16 +1,12 @@
 """gm/ID tables against a direct simulation of one transistor."""
 
-import math
-import re
-import subprocess
-
 import pytest
 
 from kelmo.devices import Bias, Junction
 from kelmo.sweep import kit_library
 from kelmo.tables import Tables
+from spice import run_deck
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 FREQUENCY = 1e3
 
 
@@ -48,20 +44,8 @@ print gmb
 .endc
 .end
 """
-    (folder / ".spiceinit").write_text("set numdgt=10\n")
-    (folder / "direct.sp").write_text(deck)
     print(f"running ngspice on {device} {w_um} x {l_um} um")
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        raise RuntimeError(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    missing = {"current", "vth", "vdsat", "gm", "cgg", "gds", "gmb"} - set(figures)
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(sorted(missing))}")
+    figures = run_deck(folder, deck, ("current", "vth", "vdsat", "gm", "cgg", "gds", "gmb"))
     return figures
 
 

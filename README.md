@@ -2,7 +2,7 @@
 
 kelmo sizes compensated CMOS amplifiers on SKY130 with the equation-driven method of the thesis "Design of Op-Amp for Analog to Digital Converters" (Roorkee, 2007), and proves each sizing on a block that is drawn, extracted and signed off. The first block is a two-stage Miller OTA with power-down, made for the integrators of a switched-capacitor delta-sigma modulator that sleeps between conversions.
 
-This release holds the OTA as kelmo sizes it. `kelmo size` reads the locked specification and writes the design point `cells/ota/design.toml`, the one file that holds the sizes, with its predicted figures at every corner. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from the design point, the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators, and `kelmo compare` sets the prediction beside the sign-off run. The third design point that `kelmo size` wrote is the signed-off one (see "Sizing" below).
+This release holds the OTA as kelmo sizes it. `kelmo size` reads the locked specification and writes the design point `cells/ota/design.toml`, the one file that holds the sizes, with its predicted figures at every corner. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from the design point, the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators, and `kelmo compare` sets the prediction beside the sign-off run. The fourth design point that `kelmo size` wrote is the signed-off one (see "Sizing" below).
 
 ## Set-up
 
@@ -10,7 +10,7 @@ You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice, Magic, Netgen, KLa
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages that are missing, writes the netlist and the layout parameters, draws the layout into `build/ota/` and runs the sign-off |
+| `make` | installs the Python packages that are missing, sweeps the tables, sizes the OTA and checks the committed design point, writes the netlist and the layout parameters, draws the layout into `build/ota/` and runs the sign-off |
 | `make test` | installs the Python packages that are missing, builds the gm/ID tables if they are not there and runs the tests |
 | `make tables` | sweeps the kit's transistors into gm/ID tables and its Rc and Cc devices at every corner, in `build/tables/` |
 | `make size` | sizes the OTA into `build/ota/design.toml` and checks that the committed design point is the same |
@@ -37,17 +37,17 @@ With `pd` high, a PMOS switch pulls the bias node to vdd and an NMOS switch pull
 
 | Device | Kind | Finger W x L (um) | Fingers |
 |---|---|---|---|
-| M1, M2 | pfet_01v8 | 7 x 0.4 | 14 each |
-| M3, M4 | nfet_01v8 | 7 x 1 | 2 each |
+| M1, M2 | pfet_01v8 | 7 x 0.4 | 6 each |
+| M3, M4 | nfet_01v8 | 7 x 1 | 1 each |
 | M5 | pfet_01v8 | 7 x 0.6 | 4 |
-| M6 | nfet_01v8 | 7 x 0.25 | 15 |
-| M7 | pfet_01v8 | 7 x 0.6 | 12 |
-| M8 | pfet_01v8 | 7 x 0.6 | 2 |
+| M6 | nfet_01v8 | 7 x 0.25 | 7 |
+| M7 | pfet_01v8 | 7 x 0.6 | 14 |
+| M8 | pfet_01v8 | 7 x 0.6 | 3 |
 | power-down switches and inverter | pfet_01v8, nfet_01v8 | 1 x 0.5 (inverter NMOS 0.5 x 0.5) | 1 |
-| Rc | res_xhigh_po | 5.73 x 2 | |
-| Cc | cap_mim_m3_1 | 23 x 23 | |
+| Rc | res_xhigh_po | 5.73 x 2.69 | |
+| Cc | cap_mim_m3_1 | 18.5 x 18.5 | |
 
-kelmo predicts 19.4 uA in the tail M5 and 61.6 uA in M7 at tt and 27 C, and 92.2 uA from vdd at its worst corner. Rc is 737 Ohm, which is 1/gm6 at tt and 27 C. The input pair is a pfet_01v8 and not the lvt device: at VCM = 0.3 V the pair keeps 0.24 V or more of eq 27's margin and M5 keeps 0.06 V or more of eq 28's at every corner (ss_m40_1v62 is the least), so the fallback of the plan is not needed. The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+kelmo predicts 12.9 uA in the tail M5 and 48.1 uA in M7 at tt and 27 C, and 71.9 uA from vdd at its worst corner. Rc is 980 Ohm, which is 1/gm6 at tt and 27 C. The input pair is a pfet_01v8 and not the lvt device: from the tables, at VCM = 0.3 V the pair keeps 0.25 V or more of eq 27's margin and M5 keeps 57 mV or more of eq 28's at every corner (least at ss_m40_1v62), so the plan's fallback is not needed. The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
 
 The layout is placed in three rows. The input pair is a common centroid (ABBA over BAAB) with a dummy at each end, inside its own n-tap guard ring on the tail. M5, M7 and M8 are interdigitated in one diffusion with dummies inside the vdd n-tap ring. M3, M4 and M6 sit with their dummies and Rc inside the vss p-tap ring, and Cc is placed to the right of the rows. Each dummy is tied to the net of the diffusion it shares, so LVS drops it.
 
@@ -194,25 +194,25 @@ A specification that no design on the finger grid meets ends with exit code 1, n
 
 `kelmo compare PREDICTION VALUES --tolerances cells/ota/sizing.toml` prints each predicted figure beside the values of a `signoff run` or `signoff sim` (`build/signoff/ota/spec/values.csv`) with its error, and lists last every figure past its tolerance (gain 1 dB, unity-gain frequency and slew 5%, phase margin 3 degrees, current 5%, wake 20%). It exits with 1 when a figure is past its tolerance and with 2 when an input cannot be read. `kelmo predict DESIGN --sizing cells/ota/sizing.toml --out FILE` predicts any other design point, such as the hand-sized one in `tests/cases/design_hand.toml`.
 
-The design point above is kelmo's third. Each was run unchanged through the layout and `signoff run`, and between runs only the model and its inputs changed. The first failed phase_margin at five corners (51.8 degrees at ss_m40_rclow), and the second and third met every row. `doc/sizing.rst` gives the attempt table. The prediction of the third against its run (commit f3a3bda, `tests/fixtures/sizing_attempt3_values.csv`) reads, at each row's limiting corner:
+The design point above is kelmo's fourth. Each of the four was run unchanged through the layout and `signoff run`, and between runs only the model and its inputs changed. The first failed phase_margin at five corners (51.8 degrees at ss_m40_rclow), and the other three met every row. A fifth sizing, after a change to the rising slew's model, wrote the same design point as the fourth. `doc/sizing.rst` gives the attempt table. The prediction of the fifth sizing (`cells/ota/prediction.csv`) against the fourth point's run (commit e671fb0, `tests/fixtures/sizing_attempt4_values.csv`) reads, at each row's limiting corner:
 
 | Row | Corner | Predicted | Simulated | Error over the 13 corners | Tolerance |
 |---|---|---|---|---|---|
-| dc_gain | ff_125_1v62 | 62.03 dB | 62.68 dB | -0.6 to +1.1 dB | 1 dB |
-| ugb | ff_125_rchigh | 16.48 MHz | 16.31 MHz | +0.8% to +1.5% | 5% |
-| phase_margin | ff_125 | 59.1 deg | 60.4 deg | -1.4 to -0.8 deg | 3 deg |
-| slew_rise | ss_125 | 14.82 V/us | 14.77 V/us | -1.9% to +5.1% | 5% |
-| slew_fall | ss_m40_1v62 | 13.54 V/us | 13.33 V/us | -0.1% to +1.9% | 5% |
-| wake_from_low | ss_m40_rclow | 0.094 us | 0.094 us | -1.5% to +22.2% | 20% |
-| wake_from_high | ss_m40 | 0.247 us | 0.248 us | -3.0% to +0.2% | 20% |
-| supply_current | ff_125 | 92.17 uA | 92.13 uA | -0.1% to +0.2% | 5% |
-| offset_3sigma | tt_27 | 8.70 mV | 5.60 mV | +55% | none |
-| cmrr_1k | tt_27 | 80.3 dB | 77.8 dB | +3.2% | none |
-| psrr_1k | ss_m40_1v62 | 78.6 dB | 79.5 dB | -3.2% to -0.3% | none |
-| pd_current | ff_125 | 0.002 nA | 0.089 nA | -97% to -100% | none |
-| area | bounding box | 2350 um2 | 2403 um2 | -2.2% | none |
+| dc_gain | ff_125_1v62 | 62.01 dB | 62.65 dB | -0.7 to +1.0 dB | 1 dB |
+| ugb | ss_125 | 16.29 MHz | 16.02 MHz | +1.0% to +2.0% | 5% |
+| phase_margin | ff_125 | 59.4 deg | 58.6 deg | +0.6 to +1.3 deg | 3 deg |
+| slew_rise | ss_m40_1v62 | 13.16 V/us | 12.89 V/us | +0.4% to +5.6% | 5% |
+| slew_fall | ss_m40_1v62 | 13.95 V/us | 13.88 V/us | -2.0% to +0.6% | 5% |
+| wake_from_low | ss_m40_1v62 | 0.099 us | 0.101 us | -12.4% to +10.2% | 20% |
+| wake_from_high | ss_m40 | 0.233 us | 0.238 us | -3.7% to -0.8% | 20% |
+| supply_current | ff_125 | 71.85 uA | 71.80 uA | 0.0% to +0.3% | 5% |
+| offset_3sigma | tt_27 | 8.91 mV | 9.04 mV | -1.5% | none |
+| cmrr_1k | tt_27 | 79.7 dB | 76.1 dB | +4.7% | none |
+| psrr_1k | ss_m40_1v62 | 78.1 dB | 78.6 dB | -1.6% to +0.6% | none |
+| pd_current | ff_125 | 0.003 nA | 0.098 nA | -97% to -100% | none |
+| area | bounding box | 1658 um2 | 2152 um2 | -23% | none |
 
-Five figures lie past their tolerance, and each stands in `signoff/pending` as a listed miss: the gain at ss_m40, ss_m40_1v62 and ss_m40_rclow (about 1.1 dB high), the rising slew at ff_m40 (5.1% high) and the wake from vss at ff_125_rchigh (22% long). The offset, CMRR and power-down current have no tolerance, and `doc/sizing.rst` says what their predictions leave out. The same model predicts the hand-sized point's last run (commit 9c75ff5) within every tolerance.
+Two figures lie past their tolerance: the rising slew at ff_m40 and ss_m40_rclow, 5.6% high. They stand in `signoff/pending` as the listed miss `kelmo:miss:predict_slew_rise`. The offset, CMRR, power-down current and area have no tolerance, and `doc/sizing.rst` says what their predictions leave out. The same model predicts the hand-sized point's last run (commit 9c75ff5) within every tolerance.
 
 ## Worked example
 
@@ -228,30 +228,30 @@ The locked corners pair slow devices with high resistors and capacitors and fast
 
 | Corner | Devices, passives, vdd | Why it is there |
 |---|---|---|
-| ss_m40_1v62 | ss, -40 C, high, 1.62 V | the input pair's least headroom, where M5's margin (eq 28) is least |
-| ss_m40_rclow | ss, -40 C, low, 1.8 V | a small Cc raises gm1/Cc against the slow output pole, and Rc under 1/gm6 leaves a right-half-plane zero; kelmo's first design point had its least phase margin here |
-| ff_125_rchigh | ff, 125 C, high, 1.8 V | a large Cc against the fast devices' least gm1; this design point has its least unity-gain frequency here |
+| ss_m40_1v62 | ss, -40 C, high, 1.62 V | the input pair's least headroom, where M5's margin (eq 28) is least; this design point has its least slew and its slowest wake from vss here |
+| ss_m40_rclow | ss, -40 C, low, 1.8 V | a small Cc raises gm1/Cc against the slow output pole, and Rc under 1/gm6 leaves a right-half-plane zero; kelmo's first design point had its least phase margin here, and the rc_shorted fault fails here first |
+| ff_125_rchigh | ff, 125 C, high, 1.8 V | a large Cc against the fast devices' least gm1; kelmo's second and third design points had their least unity-gain frequency here |
 | ff_125_1v62 | ff, 125 C, low, 1.62 V | the least room for M6 and M7 at the output; this design point has its least gain here |
 
 ### Results
 
-These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point (commit f3a3bda), at all thirteen corners. Every binding row is met.
+These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point (commit e671fb0), at all thirteen corners. Every binding row is met.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 62.7 dB | ff_125_1v62 |
-| ugb | at least 15 MHz | 16.31 MHz | ff_125_rchigh |
-| phase_margin | at least 55 deg | 60.4 deg | ff_125 |
-| slew_rise | at least 10 V/us | 14.8 V/us | ss_125 |
-| slew_fall | at least 10 V/us | 13.3 V/us | ss_m40_1v62 |
-| wake_from_low | at most 2 us | 0.094 us | ss_m40_rclow |
-| wake_from_high | at most 2 us | 0.25 us | ss_m40 |
-| supply_current | at most 200 uA | 92.1 uA | ff_125 |
-| offset_3sigma (stretch) | within 10 mV | 5.60 mV | tt_27, 40 samples |
-| cmrr_1k (stretch) | at least 60 dB | 77.8 dB | tt_27, sample 24 |
-| psrr_1k (stretch) | at least 60 dB | 79.5 dB | ss_m40_1v62 |
-| pd_current (stretch) | at most 100 nA | 0.09 nA | ff_125 |
-| area (stretch) | at most 20000 um2 | 2403 um2 | bounding box |
+| dc_gain | at least 60 dB | 62.6 dB | ff_125_1v62 |
+| ugb | at least 15 MHz | 16.02 MHz | ss_125 |
+| phase_margin | at least 55 deg | 58.6 deg | ff_125 |
+| slew_rise | at least 10 V/us | 12.9 V/us | ss_m40_1v62 |
+| slew_fall | at least 10 V/us | 13.9 V/us | ss_m40_1v62 |
+| wake_from_low | at most 2 us | 0.10 us | ss_m40_1v62 |
+| wake_from_high | at most 2 us | 0.24 us | ss_m40 |
+| supply_current | at most 200 uA | 71.8 uA | ff_125 |
+| offset_3sigma (stretch) | within 10 mV | 9.04 mV | tt_27, 40 samples |
+| cmrr_1k (stretch) | at least 60 dB | 76.1 dB | tt_27, sample 10 |
+| psrr_1k (stretch) | at least 60 dB | 78.6 dB | ss_m40_1v62 |
+| pd_current (stretch) | at most 100 nA | 0.10 nA | ff_125 |
+| area (stretch) | at most 20000 um2 | 2152 um2 | bounding box |
 
 ## Testbenches
 
@@ -278,16 +278,16 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 60.2 deg at ff_125 |
-| m6_half_width_gain | the same patch | spec:dc_gain | missed: 62.5 dB at ff_125_1v62 |
+| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 57.0 deg at ss_m40_rclow |
+| m6_half_width_gain | the same patch | spec:dc_gain | missed: 62.2 dB at ff_125_1v62 |
 | rc_open | the via that joins Rc to Cc left out | spec:phase_margin | caught |
 | rc_open_wake | the same patch | spec:wake_from_high | caught |
-| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | missed: 55.6 deg at ss_m40_rclow |
+| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | caught: 53.6 deg at ss_m40_rclow |
 | mim_spacing | a second MiM plate 0.5 um from Cc | drc | caught |
 | slew_min_max | the slew rate of eq 56 in `kelmo.thesis` takes the greater term, not the lesser | the two slew tests of `tests/test_thesis.py`, one with each term limiting | caught: both fail |
 | slew_min_max_sizing | the same patch | the test in `tests/test_ota.py` that the sizing's rising slew takes the lesser term | caught |
 
-The results are those of `signoff run` at commit f3a3bda. The three faults that are missed are listed misses in `signoff/pending`, and the design is not weakened to catch them. M6 is fifteen fingers of 0.25 um in moderate inversion. Halving their width lowers gm6 by only 4% and C1 by 30% at ff_125 (kelmo's prediction), so the output pole does not fall, and the fault costs only 0.2 degrees and 0.2 dB. kelmo predicted the patched design within its tolerances (59.1 degrees and 61.8 dB at the worst corners), so the miss was known before the run. With Rc bridged, the right-half-plane zero at gm6/Cc costs 6 degrees at ss_m40_rclow, 0.6 degrees short of failing. On the hand-sized point rc_shorted was caught by 0.9 degrees. The guard-ring fault waits for the project's own guard-ring rule.
+The results are those of `signoff run` at commit e671fb0. The two M6 faults are listed misses in `signoff/pending`, and the design is not weakened to catch them. M6 is seven fingers of 0.25 um, and halving their width costs 1.8 degrees at ss_m40_rclow and 0.5 dB at ff_125_1v62. kelmo predicted the patched design within its tolerances (58.7 degrees at ff_125 and 61.6 dB), so the miss was known before the run. rc_shorted is caught by 1.4 degrees at ss_m40_rclow, one of the project's corners. On the third design point it was missed by 0.6 degrees, and on the hand-sized point caught by 0.9 degrees. The guard-ring fault waits for the project's own guard-ring rule.
 
 ## Tests
 
