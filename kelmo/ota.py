@@ -331,7 +331,10 @@ class Model:
             drive = conditions.ibias - current
             if previous is not None:
                 # Charge each step with the mean of the currents at its ends
-                elapsed += (gate + previous[1]) / 2 * (0.9 * m8.vgs / steps) / ((drive + previous[0]) / 2)
+                mean = (drive + previous[0]) / 2
+                if mean <= 0:
+                    raise ModelError(f"m8 takes the whole bias current below 90% of its VSG of {m8.vgs:.3f} V")
+                elapsed += (gate + previous[1]) / 2 * (0.9 * m8.vgs / steps) / mean
             previous = (drive, gate)
         return elapsed
 

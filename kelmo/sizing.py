@@ -18,7 +18,8 @@ HELD = {
 PREDICTED = ("dc_gain", "ugb", "phase_margin", "slew_rise", "slew_fall", "wake_from_low", "wake_from_high",
              "supply_current", "offset_3sigma", "cmrr_1k", "psrr_1k", "pd_current", "area")
 SAMPLED = ("offset_3sigma", "cmrr_1k")
-GROUPS = ("pair", "mirror", "second", "bias")
+# Devices that share one finger size, as the layout draws them
+GROUPS = {"pair": ("m1", "m2"), "mirror": ("m3", "m4"), "second": ("m6",), "bias": ("m5", "m7", "m8")}
 SIGNOFF_KIT = "sky130"
 
 
@@ -172,8 +173,9 @@ def read_settings(path, root=ROOT):
             raise SizingError(f"{here}: lengths_um must list lengths")
         lengths = tuple(sorted(_number({"l": value}, "l", here, above=0) for value in lengths))
         devices = entry.get("devices")
-        if not isinstance(devices, list) or not all(device in design.TRANSISTORS for device in devices):
-            raise SizingError(f"{here}: devices must name transistors of the OTA, not {devices!r}")
+        if not isinstance(devices, list) or tuple(devices) != GROUPS[name]:
+            raise SizingError(f"{here}: devices must be {list(GROUPS[name])}, the devices the layout draws with one "
+                              f"finger size, not {devices!r}")
         diode = _range(entry, "diode_fingers", here) if name == "bias" else None
         groups[name] = Group(name, tuple(devices), _number(entry, "width_um", here, above=0), lengths,
                              _range(entry, "fingers", here), diode)

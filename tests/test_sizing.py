@@ -49,6 +49,7 @@ def test_sizing_file_that_cannot_be_used_fails(tmp_path, case, message):
     ("pair_fingers = 8\n", "pair_fingers = 9\n", "is not on its grid"),
     ("rc_width_um = 5.73", "rc_width_um = 5.0", "is not one of the kit's widths"),
     ("[wake]\nband = 0.01", "[wake]\nband = 0.01\nspeed = 1", "unknown key speed"),
+    ('devices = ["m6"]', 'devices = ["m7"]', "devices must be ['m6']"),
 ])
 def test_sizing_file_with_a_bad_entry_fails(tmp_path, old, new, message):
     text = SIZING.read_text()
