@@ -207,3 +207,21 @@ def test_predict_fails_where_a_figure_has_no_value(capsys, monkeypatch):
     assert "ugb_mhz = none MHz" in captured.out
     assert "gain_db = " in captured.out
     assert "no value for ugb_mhz, pm_deg, pm54_deg" in captured.err
+
+
+def test_given_currents_and_capacitances_replace_the_model_s(model):
+    circuit = amplifier.load(CASE)
+    plain = figures_of(circuit, model)
+    figures = {figure.name: figure.value
+               for figure in thesis.predict(circuit, model, model.corners[0], (300e-6, 600e-6), {"c1": 1e-13, "ctl": 2e-13})}
+    print(f"i5 {figures['i5_ua']:.1f} uA, c1 {plain['c1_ff']:.1f} to {figures['c1_ff']:.1f} fF, "
+          f"ctl {plain['ctl_ff']:.1f} to {figures['ctl_ff']:.1f} fF")
+    assert figures["i5_ua"] == pytest.approx(300) and figures["i7_ua"] == pytest.approx(600)
+    assert figures["supply_current_ua"] == pytest.approx(circuit.ibias * 1e6 + 900)
+    assert figures["ctl_ff"] - plain["ctl_ff"] == pytest.approx(200, rel=0.2)
+
+
+def test_capacitance_on_an_unknown_node_fails(model):
+    circuit = amplifier.load(CASE)
+    with pytest.raises(ModelError, match="no node c9"):
+        thesis.predict(circuit, model, model.corners[0], None, {"c9": 1e-13})
