@@ -28,7 +28,7 @@ signoff: netlist layout
 # Sweep the kit's transistors into gm/ID tables at every locked corner, and the passives at every corner
 tables: build/tables/done build/tables/passives.toml
 
-build/tables/done: kelmo/sweep.py signoff/ota.limits.toml | deps
+build/tables/done: kelmo/sweep.py kelmo/corners.py signoff/ota.limits.toml | deps
 	$(PYTHON) -m kelmo.sweep --out build/tables
 	touch $@
 

@@ -36,13 +36,13 @@ class Corner:
         return f"res_{self.res}_cap_{self.cap}_{self.devices.split('_', 1)[1]}"
 
 
-def _load(path, seen):
+def _load(path, seen, what="the sign-off configuration"):
     path = Path(path)
     if path.resolve() in seen:
         raise ModelError(f"{path} includes itself")
     seen.add(path.resolve())
     try:
-        table = tomllib.loads(fields.read(path, "the sign-off configuration", ModelError))
+        table = tomllib.loads(fields.read(path, what, ModelError))
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: not a TOML file ({error})") from None
     entries = []
@@ -76,9 +76,9 @@ def _corner(path, entry):
     return Corner(name, process, temp, vdd, res, cap)
 
 
-def read(config=CONFIG):
+def read(config=CONFIG, what="the sign-off configuration"):
     """Every corner of a configuration and the files it includes, in signoff's order."""
-    corners = [_corner(path, entry) for path, entry in _load(config, set())]
+    corners = [_corner(path, entry) for path, entry in _load(config, set(), what)]
     if not corners:
         raise ModelError(f"{config} names no corner")
     names = [corner.name for corner in corners]

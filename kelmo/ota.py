@@ -91,7 +91,7 @@ class Model:
 
     def _current_at(self, device, corner, vgs, vds):
         """Drain current of a design device at a gate-source voltage."""
-        key = ("vgs", device.model, device.l, corner, vgs, vds)
+        key = (device.model, device.l, corner, vgs, vds)
         if key not in self._lookups:
             self._lookups[key] = self.tables.at_vgs(device.model, corner, device.l, vgs, vds)
         values = self._lookups[key]
@@ -99,14 +99,10 @@ class Model:
         return values["id"] * device.w / table.width, values
 
     def _point(self, name, device, corner, current, vds):
-        key = ("point", device, corner, current, vds)
-        if key not in self._lookups:
-            try:
-                self._lookups[key] = self.tables.point(device.model, Bias(device.w, device.l, current, vds, 0.0,
-                                                                          device.junction), corner)
-            except ModelError as error:
-                raise ModelError(f"{name}: {error}") from None
-        return self._lookups[key]
+        try:
+            return self.tables.point(device.model, Bias(device.w, device.l, current, vds, 0.0, device.junction), corner)
+        except ModelError as error:
+            raise ModelError(f"{name}: {error}") from None
 
     def _diode(self, name, device, corner, current, vdd):
         """VGS of a diode-connected device, whose VDS is its own VGS."""

@@ -5,8 +5,7 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import corners as corner_files
-from . import design, fields, ota
+from . import compare, design, fields, ota
 from .devices import ModelError
 from .sweep import KIT, ROOT
 
@@ -59,7 +58,6 @@ class Settings:
     conditions: ota.Conditions
     margins: dict
     headroom: dict
-    tolerances: dict
     groups: dict
     cc_side: tuple
     rc_width: float
@@ -90,7 +88,7 @@ def _range(table, key, where):
 
 
 def _bounds(table, where, allowed_rows):
-    """Margins or tolerances: each row's {abs = X} or {rel = X}."""
+    """Margins: each row's {abs = X} or {rel = X}."""
     result = {}
     for row, entry in table.items():
         if row not in allowed_rows:
@@ -150,7 +148,7 @@ def read_settings(path, root=ROOT):
         avt_n=_number(pelgrom, "avt_n_mv_um", f"{where}: [pelgrom]", above=0) * 1e-9,
         avt_p=_number(pelgrom, "avt_p_mv_um", f"{where}: [pelgrom]", above=0) * 1e-9)
 
-    # Margins, headroom and tolerances
+    # Margins and headroom, and the tolerances that kelmo compare reads from the same file
     margins = _bounds(_table(table, "margin", where), f"{where}: [margin]", HELD)
     missing = [row for row in HELD if row not in margins]
     if missing:
@@ -158,7 +156,10 @@ def read_settings(path, root=ROOT):
     headroom_table = _table(table, "headroom", where)
     fields.check_keys(headroom_table, ota.MARGINS, f"{where}: [headroom]", SizingError)
     headroom = {key: _number(headroom_table, key, f"{where}: [headroom]", low=0) for key in ota.MARGINS}
-    tolerances = _bounds(_table(table, "tolerance", where), f"{where}: [tolerance]", PREDICTED)
+    try:
+        compare.read_tolerances(path)
+    except compare.CompareError as error:
+        raise SizingError(str(error)) from None
 
     # Finger grid
     group_tables = _table(table, "group", where)
@@ -198,7 +199,7 @@ def read_settings(path, root=ROOT):
         limits=_path(table, "limits", where, root), config=_path(table, "config", where, root),
         parasitics=_path(table, "parasitics", where, root), design=_path(table, "design", where, root),
         prediction=_path(table, "prediction", where, root), conditions=conditions, margins=margins,
-        headroom=headroom, tolerances=tolerances, groups=groups, cc_side=_range(passive, "cc_side_um", f"{where}: [passive]"),
+        headroom=headroom, groups=groups, cc_side=_range(passive, "cc_side_um", f"{where}: [passive]"),
         rc_width=rc_width, rc_corner=rc_corner, fixed=fixed, start={})
     start = _table(table, "start", where)
     fields.check_keys(start, VARIABLES, f"{where}: [start]", SizingError)

@@ -6,14 +6,12 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
 
-from . import fields
+from . import corners
 from .devices import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -39,28 +37,9 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso",
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb")
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-
-
 def locked_corners(lock=LOCK):
     """The corners of the locked limits, in their order."""
-    try:
-        limits = tomllib.loads(fields.read(lock, "the locked limits", ModelError))
-    except tomllib.TOMLDecodeError as error:
-        raise ModelError(f"{lock}: {error}") from None
-    corners = []
-    for entry in limits.get("corner", []):
-        try:
-            corners.append(Corner(entry["name"], entry["process"], float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
-            raise ModelError(f"{lock}: a corner without a name, process or temp: {entry}") from None
-    if not corners:
-        raise ModelError(f"{lock} names no corner")
-    return corners
+    return corners.read(lock, "the locked limits")
 
 
 def kit_library(kit=KIT, pdk_root=None):

@@ -50,6 +50,7 @@ def test_sizing_file_that_cannot_be_used_fails(tmp_path, case, message):
     ("rc_width_um = 5.73", "rc_width_um = 5.0", "is not one of the kit's widths"),
     ("[wake]\nband = 0.01", "[wake]\nband = 0.01\nspeed = 1", "unknown key speed"),
     ('devices = ["m6"]', 'devices = ["m7"]', "devices must be ['m6']"),
+    ("dc_gain = {abs = 1.0}", "dc_gain = {abs = -1.0}", "must be a finite number, 0 or more"),
 ])
 def test_sizing_file_with_a_bad_entry_fails(tmp_path, old, new, message):
     text = SIZING.read_text()

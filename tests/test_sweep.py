@@ -5,9 +5,10 @@ import pytest
 
 from kelmo import sweep
 from kelmo.devices import ModelError
-from kelmo.sweep import JUNCTIONS, LENGTHS_UM, SAVED, VSB, Corner, build_table, deck, model_path, read_raw
+from kelmo.corners import Corner
+from kelmo.sweep import JUNCTIONS, LENGTHS_UM, SAVED, VSB, build_table, deck, model_path, read_raw
 
-CORNER = Corner("tt_27", "tt", 27.0)
+CORNER = Corner("tt_27", "tt", 27.0, 1.8, "nom", "nom")
 
 
 def write_raw(path, names, values, flags="real", count=None, points=None, truncate=0):

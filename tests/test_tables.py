@@ -256,7 +256,7 @@ def test_unknown_device(tables):
 
 def test_garbled_lock_fails(folder):
     (folder / "lock.toml").write_text("[[corner]]\nname = \"tt_27\"\n")
-    with pytest.raises(ModelError, match="without a name, process or temp"):
+    with pytest.raises(ModelError, match="process None is not one of"):
         Tables(folder, lock=folder / "lock.toml")
 
 
