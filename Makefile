@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = cells/ota/design.toml
 
-.PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean
+.PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean validate validation-points
 
 all: deps tables size netlist layout signoff
 
@@ -47,6 +47,29 @@ gp1-report: tables
 # Fit the Pelgrom coefficients from the kit's mismatch models and write their report
 pelgrom-report: deps
 	$(PYTHON) -m kelmo.mismatch --out build/mismatch --report doc/pelgrom.rst
+
+# Validation set: points sized for specifications of the project's own, drawn and signed off
+POINTS = v1 v2 v3 v4 v5 v6
+VALIDATION = tests/fixtures/validation
+JOBS ?= 2
+
+# Size every point again from its specification (this replaces the set)
+validation-points: tables
+	$(PYTHON) signoff/validation/make_points.py
+	for point in $(POINTS); do \
+		$(PYTHON) -m kelmo.cli size signoff/validation/$$point.sizing.toml || exit 1; done
+
+# Predict, draw and sign off every committed point, and keep its values
+validate: $(POINTS:%=validate-%)
+
+validate-%: tables
+	$(PYTHON) -m kelmo.cli predict $(VALIDATION)/$*/design.toml --sizing signoff/validation/$*.sizing.toml \
+		--out $(VALIDATION)/$*/prediction.csv
+	$(PYTHON) -m kelmo.cli emit $(VALIDATION)/$*/design.toml --netlist build/validation/$*/ota.spice \
+		--layout-parameters build/validation/$*/design.tcl
+	OTA_BUILD=build/validation/$* magic -dnull -noconsole -rcfile $(MAGICRC) cells/ota/ota.tcl < /dev/null
+	signoff run -j $(JOBS) signoff/validation/$*.toml | tee build/validation/$*/signoff.out
+	$(PYTHON) signoff/validation/record.py $* build/validation/$*/signoff.out
 
 test: deps tables
 	$(PYTHON) -m pytest -q

@@ -1,11 +1,11 @@
 * OTA common-mode rejection at 1 kHz, follower with the same source on both inputs
-.param vcm=0.3 ibias=10u
+.param cl=2p vcm=0.3 ibias=10u
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 ib ibias 0 {ibias}
 xdut vdd 0 inp inn out ibias pd ota
-cl out 0 2p
+cl out 0 {cl}
 
 * In the loop the output follows Acm/Ad of the common-mode source
 vin inp 0 dc {vcm} ac 1

@@ -1,5 +1,5 @@
 * OTA loop gain, unity-gain follower at VCM with a double-injection probe
-.param vcm=0.3 ibias=10u
+.param cl=2p vcm=0.3 ibias=10u
 .param vinj=1 iinj=0
 
 vdd vdd 0 {vdd}
@@ -7,7 +7,7 @@ vin inp 0 {vcm}
 vpd pd 0 0
 ib ibias 0 {ibias}
 xdut vdd 0 inp fb out ibias pd ota
-cl out 0 2p
+cl out 0 {cl}
 
 * Probe between the output and the inverting input
 vprobe fb out dc 0 ac {vinj}

@@ -1,12 +1,12 @@
 * OTA supply rejection at 1 kHz, unity-gain follower at VCM
-.param vcm=0.3 ibias=10u
+.param cl=2p vcm=0.3 ibias=10u
 
 vdd vdd 0 dc {vdd} ac 1
 vin inp 0 {vcm}
 vpd pd 0 0
 ib ibias 0 {ibias}
 xdut vdd 0 inp out out ibias pd ota
-cl out 0 2p
+cl out 0 {cl}
 
 * Give every node a DC path, so that a node left floating by a layout fault still
 * has an operating point

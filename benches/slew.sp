@@ -1,5 +1,5 @@
 * OTA slew rate, capacitive inverting stage with a 1 V output step around 0.9 V
-.param vcm=0.3 ibias=10u
+.param cl=2p vcm=0.3 ibias=10u
 .param cin=1p cf=1p rbias=100meg
 * Rest the output at 0.4 V with equal bias resistors on the inverting input
 .param vrest=0.4 vbias='2*vcm - vrest'
@@ -9,7 +9,7 @@ vin inp 0 {vcm}
 vpd pd 0 0
 ib ibias 0 {ibias}
 xdut vdd 0 inp inn out ibias pd ota
-cl out 0 2p
+cl out 0 {cl}
 
 * Input falls 1 V at 1 us and rises back at 3 us
 vstep step 0 pulse(1 0 1u 1n 1n 2u 10u)

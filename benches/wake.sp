@@ -1,5 +1,5 @@
 * OTA wake-up from power-down, unity-gain followers starting at vss and at vdd
-.param vcm=0.3 ibias=10u
+.param cl=2p vcm=0.3 ibias=10u
 .model hold sw vt={vdd/2} vh=0.01 ron=10 roff=1e12
 
 vdd vdd 0 {vdd}
@@ -11,12 +11,12 @@ ib2 ibias_high 0 pwl(0 0 1u 0 1.001u {ibias})
 
 * Follower held at vss until the wake
 xlow vdd 0 inp out_low out_low ibias_low pd ota
-cl_low out_low 0 2p
+cl_low out_low 0 {cl}
 s_low out_low 0 pd 0 hold
 
 * Follower held at vdd until the wake
 xhigh vdd 0 inp out_high out_high ibias_high pd ota
-cl_high out_high 0 2p
+cl_high out_high 0 {cl}
 s_high out_high vdd pd 0 hold
 
 * Give every node a DC path, so that a node left floating by a layout fault still

@@ -7,12 +7,16 @@ proc refuse {message} {
 }
 
 # read the design point
-set parameters build/ota/design.tcl
+# OTA_BUILD names another build folder, such as a validation point's
+set output build/ota
+if {[info exists env(OTA_BUILD)]} {
+    set output $env(OTA_BUILD)
+}
+set parameters $output/design.tcl
 if {![file exists $parameters]} {
     refuse "$parameters is missing, run kelmo emit first"
 }
 source $parameters
-set output build/ota
 file mkdir $output
 puts "ota.tcl: drawing $dp(cell) from $parameters"
 

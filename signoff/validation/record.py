@@ -1,0 +1,42 @@
+"""Keep a validation point's sign-off values and name the run that made them."""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def main(name, output):
+    values = ROOT / "build" / "signoff" / name / "spec" / "values.csv"
+    if not values.is_file():
+        raise SystemExit(f"record.py: {values.relative_to(ROOT)} is missing, so the run of {name} gave no values")
+    lines = [line for line in Path(output).read_text().splitlines() if line.strip()]
+    if not lines or not lines[-1].startswith("SIGNOFF "):
+        raise SystemExit(f"record.py: {output} does not end in signoff's verdict")
+
+    # Copy the values and write where they came from
+    folder = ROOT / "tests" / "fixtures" / "validation" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(values, folder / "values.csv")
+    changed = [line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines()]
+    text = [
+        f"# Run that made values.csv of the validation point {name}; written by signoff/validation/record.py",
+        f'command = "signoff run signoff/validation/{name}.toml"',
+        f'commit = "{git("rev-parse", "HEAD")}"',
+        f"changed_files = [{', '.join(repr(path).replace(chr(39), chr(34)) for path in changed)}]",
+        f'verdict = "{lines[-1]}"',
+    ]
+    (folder / "run.toml").write_text("\n".join(text) + "\n")
+    print(f"record.py: kept {name}'s values, run at {git('rev-parse', '--short', 'HEAD')}, {lines[-1]}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: record.py NAME SIGNOFF_OUTPUT")
+    main(*sys.argv[1:])
