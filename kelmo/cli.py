@@ -141,11 +141,15 @@ def main(argv=None):
     if arguments.command == "predict" and arguments.sizing:
         arguments.tables = str(tables.TABLES)
 
+    # An input that cannot be read or used ends with 2, as kelmo compare does
     try:
         return arguments.run(arguments)
-    except (design.DesignError, amplifier.AmplifierError, devices.ModelError, sizing.SizingError) as error:
+    except sizing.Infeasible as error:
         print(f"kelmo: {error}", file=sys.stderr)
         return 1
+    except (design.DesignError, amplifier.AmplifierError, devices.ModelError, sizing.SizingError) as error:
+        print(f"kelmo: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

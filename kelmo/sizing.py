@@ -1,5 +1,6 @@
 """Sizing of the OTA over every corner."""
 
+import copy
 import math
 import tomllib
 from dataclasses import dataclass, replace
@@ -23,7 +24,11 @@ SIGNOFF_KIT = "sky130"
 
 
 class SizingError(Exception):
-    """Sizing inputs that cannot be used, or a specification that no design met."""
+    """Sizing inputs that cannot be read or used."""
+
+
+class Infeasible(SizingError):
+    """A specification that no design on the finger grid met."""
 
 
 @dataclass(frozen=True)
@@ -296,13 +301,19 @@ class Evaluation:
     current: float
 
     @property
+    def built(self):
+        """The point can be drawn and the model predicts it at every corner."""
+        return self.point is not None and not any(row == "model" for row, *_ in self.short)
+
+    @property
     def shortfall(self):
         """Sum of every target's shortfall, zero where every target is met."""
         return -sum(amount for *_, amount in self.short)
 
     @property
     def rank(self):
-        return (-self.shortfall, self.worst)
+        # A point that cannot be built or predicted never ranks above one that can
+        return (self.built, -self.shortfall, self.worst)
 
 
 class Sizer:
@@ -310,6 +321,7 @@ class Sizer:
 
     def __init__(self, settings, tables, passives, parasitics, corners, rows, log=print):
         self.settings = settings
+        self.bare = False
         self.model = ota.Model(tables, passives, parasitics, settings.conditions)
         self.corners = corners
         self.rows = rows
@@ -472,7 +484,7 @@ class Sizer:
         # Reach every target, currents included
         evaluation, corners = self.feasible(start, VARIABLES, corners)
         if evaluation.worst < 0:
-            raise SizingError(self._shortfall(evaluation))
+            raise Infeasible(self._shortfall(evaluation) + "\n" + self._bare_verdict(start))
         self.log(f"kelmo size: met every target at {evaluation.current:.1f} uA after {self.evaluations} evaluations")
 
         # Lower the current a step at a time, mending the geometry after each step
@@ -492,6 +504,27 @@ class Sizer:
         final = self.climb(evaluation.variables, geometry, list(self.corners))
         self.log(f"kelmo size: least slack {final.worst:+.3f} at {final.current:.1f} uA, {self.evaluations} evaluations")
         return final
+
+    def without_margins(self):
+        """A sizer of the same limits with every margin and headroom at zero, sharing the model."""
+        bare = copy.copy(self)
+        bare.settings = replace(self.settings, margins={row: ("abs", 0.0) for row in self.settings.margins},
+                                headroom={name: 0.0 for name in self.settings.headroom})
+        bare.bare, bare._cache, bare.evaluations = True, {}, 0
+        bare.log = lambda text: None
+        return bare
+
+    def _bare_verdict(self, start):
+        """Whether the bare limits, with no margin, can be met, and at what current."""
+        if self.bare:
+            return ""
+        self.log("kelmo size: trying the bare limits with no margins")
+        try:
+            found = self.without_margins().size(start)
+        except Infeasible:
+            return "with no margins the bare limits are not met either, on the search's path"
+        return (f"with no margins the bare limits are met at {found.current:.1f} uA (least slack {found.worst:+.3f}), "
+                f"so the margins of {self.settings.source} decide; no file is written")
 
     def lower_currents(self, variables):
         """Finger counts of the bias row next below the present currents, the nearest first.
@@ -523,11 +556,20 @@ class Sizer:
 
     def _shortfall(self, evaluation):
         """The rows that fell short at the closest point, and those met with under 2% to spare."""
-        lines = [f"the search found no design on the finger grid that meets every target; the closest, at "
-                 f"{evaluation.current:.1f} uA, falls short in:"]
+        if not evaluation.built:
+            lines = ["the search found no design on the finger grid that can be built and predicted; the closest "
+                     "fails in:"]
+        else:
+            lines = [f"the search found no design on the finger grid that meets every target; the closest, at "
+                     f"{evaluation.current:.1f} uA, falls short in:"]
         for row, corner, text, amount in sorted(evaluation.short, key=lambda item: item[3]):
             where = f" at {corner}" if corner else ""
-            lines.append(f"  {row}{where}: {text} ({amount:+.1%})")
+            if row == "model":
+                lines.append(f"  cannot be predicted{where}: {text}")
+            elif row in self.settings.headroom:
+                lines.append(f"  {row}{where}: {text} ({amount:+.3f} V)")
+            else:
+                lines.append(f"  {row}{where}: {text} ({amount:+.1%})")
         short = {(row, corner) for row, corner, *_ in evaluation.short}
         binding = []
         for corner, figures in evaluation.figures.items():

@@ -14,8 +14,9 @@ POINTS = {
     "v2": {"cl_pf": 10.0, "ugb": 5.0, "phase_margin": 60.0, "dc_gain": 65.0},
     "v3": {"cl_pf": 5.0, "ugb": 10.0, "phase_margin": 55.0, "dc_gain": 70.0},
     "v4": {"cl_pf": 2.0, "ugb": 12.0, "phase_margin": 65.0, "dc_gain": 60.0},
-    "v5": {"cl_pf": 3.0, "ugb": 20.0, "phase_margin": 58.0, "dc_gain": 62.0},
-    "v6": {"cl_pf": 7.0, "ugb": 6.0, "phase_margin": 62.0, "dc_gain": 66.0},
+    "v5": {"cl_pf": 3.0, "ugb": 20.0, "phase_margin": 55.0, "dc_gain": 60.0},
+    "v6": {"cl_pf": 4.0, "ugb": 8.0, "phase_margin": 55.0, "dc_gain": 68.0},
+    "v7": {"cl_pf": 1.5, "ugb": 10.0, "phase_margin": 64.0, "dc_gain": 60.0},
 }
 
 # Slew asks for 0.5 V in one period of the unity-gain frequency, so that a slow point is not
