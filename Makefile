@@ -68,8 +68,9 @@ validate-%: tables
 	$(PYTHON) -m kelmo.cli emit $(VALIDATION)/$*/design.toml --netlist build/validation/$*/ota.spice \
 		--layout-parameters build/validation/$*/design.tcl
 	OTA_BUILD=build/validation/$* magic -dnull -noconsole -rcfile $(MAGICRC) cells/ota/ota.tcl < /dev/null
+	$(PYTHON) signoff/validation/record.py start $*
 	signoff run -j $(JOBS) signoff/validation/$*.toml | tee build/validation/$*/signoff.out
-	$(PYTHON) signoff/validation/record.py $* build/validation/$*/signoff.out
+	$(PYTHON) signoff/validation/record.py finish $* build/validation/$*/signoff.out
 
 test: deps tables
 	$(PYTHON) -m pytest -q

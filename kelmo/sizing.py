@@ -522,7 +522,7 @@ class Sizer:
         try:
             found = self.without_margins().size(start)
         except Infeasible:
-            return "with no margins the bare limits are not met either, on the search's path"
+            return "with no margins the search found no design that meets the bare limits either"
         return (f"with no margins the bare limits are met at {found.current:.1f} uA (least slack {found.worst:+.3f}), "
                 f"so the margins of {self.settings.source} decide; no file is written")
 

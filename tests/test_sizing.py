@@ -38,8 +38,17 @@ def test_the_project_sizing_file_reads():
 ])
 def test_sizing_file_that_cannot_be_used_fails(tmp_path, case, message):
     result = size(CASES / case, "--design", tmp_path / "design.toml", "--prediction", tmp_path / "prediction.csv")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert message in result.stderr
+    assert not (tmp_path / "design.toml").exists()
+
+
+def test_sizing_file_without_a_margin_ends_with_2(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text((CASES / "sizing_tt.toml").read_text().replace("ugb = {rel = 0.08}\n", ""))
+    result = size(path, "--design", tmp_path / "design.toml", "--prediction", tmp_path / "prediction.csv")
+    assert result.returncode == 2
+    assert "[margin] has no ugb" in result.stderr
     assert not (tmp_path / "design.toml").exists()
 
 
@@ -65,7 +74,7 @@ def test_sizing_file_with_a_bad_entry_fails(tmp_path, old, new, message):
 def test_limits_with_a_row_missing_fail(tmp_path):
     result = size(CASES / "sizing_tt.toml", "--limits", CASES / "limits_missing_row.toml",
                   "--design", tmp_path / "design.toml", "--prediction", tmp_path / "prediction.csv")
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert "no row ugb" in result.stderr
     assert not (tmp_path / "design.toml").exists()
 
@@ -92,8 +101,9 @@ def test_limit_of_the_wrong_sense_fails(tmp_path):
 def test_infeasible_specification_names_the_rows(tmp_path):
     result = size(CASES / "sizing_infeasible.toml", "--design", tmp_path / "design.toml",
                   "--prediction", tmp_path / "prediction.csv")
-    assert result.returncode != 0
+    assert result.returncode == 1
     assert "found no design on the finger grid" in result.stderr
+    assert "the bare limits either" in result.stderr
     assert "ugb at tt_27" in result.stderr
     assert "supply_current at tt_27" in result.stderr
     assert not (tmp_path / "design.toml").exists()
@@ -176,17 +186,22 @@ class Toy:
         return result
 
 
-@pytest.mark.parametrize("order", [("tt_27", "ss_125"), ("ss_125", "tt_27")])
-def test_search_finds_the_least_current(order, monkeypatch):
+def toy_sizer(order, monkeypatch, model=None):
     settings = sizing.read_settings(SIZING)
     limits = sizing.read_limits(ROOT / "signoff" / "ota.limits.toml")
     corners = [Corner(name) for name in order]
     monkeypatch.setattr(sizing.Sizer, "point", lambda self, variables: toy_point(self, variables))
     sizer = sizing.Sizer.__new__(sizing.Sizer)
     sizer.settings, sizer.corners, sizer.rows, sizer.log = settings, corners, limits, print
-    sizer.evaluations, sizer._cache = 0, {}
-    sizer.model = Toy(order)
-    best = sizer.size(settings.start)
+    sizer.evaluations, sizer._cache, sizer.bare = 0, {}, False
+    sizer.model = model or Toy(order)
+    return sizer
+
+
+@pytest.mark.parametrize("order", [("tt_27", "ss_125"), ("ss_125", "tt_27")])
+def test_search_finds_the_least_current(order, monkeypatch):
+    sizer = toy_sizer(order, monkeypatch)
+    best = sizer.size(sizer.settings.start)
 
     # ugb 16.2 at ss_125 needs tail / diode of 2.53, phase margin 59 needs output / diode of 3.6
     tail = best.variables["tail_fingers"] / best.variables["diode_fingers"]
@@ -203,3 +218,64 @@ def toy_point(sizer, variables):
     for name, (kind, nodes) in design.TRANSISTORS.items():
         devices[name] = design.Transistor(name, kind, nodes, 7.0, 1.0, int(counts.get(name, 1)))
     return design.Design("toy", "ota", 0.3, 10.0, devices, {})
+
+
+class CappedToy(Toy):
+    """The toy with its unity-gain frequency held under 15.5 MHz, which meets the bare 15 MHz and not the margin."""
+
+    def predict(self, point, corner):
+        figures = super().predict(point, corner)
+        figures["ugb"] = Figure(min(figures["ugb"].value, 15.5), "")
+        return figures
+
+
+def test_refusal_on_the_margins_names_the_bare_current(monkeypatch):
+    sizer = toy_sizer(("tt_27", "ss_125"), monkeypatch, CappedToy(None))
+    with pytest.raises(sizing.Infeasible) as refusal:
+        sizer.size(sizer.settings.start)
+    print(refusal.value)
+
+    # ugb 15 at ss_125 needs tail / diode of 2.34, phase margin 55 needs output / diode of 2
+    message = str(refusal.value)
+    assert ": 15.5 against 16.2 MHz" in message and "ugb at" in message
+    bare = float(message.split("bare limits are met at ")[1].split(" uA")[0])
+    assert 10 * (1 + 2.34375 + 2) - 1e-6 <= bare <= 10 * (1 + 2.5 + 2.25) + 1e-6
+
+
+# Ranking and messages of the search
+
+def evaluation(built, shortfall, current=150.0):
+    """An evaluation that can or cannot be built, short of its targets by shortfall."""
+    variables = sizing.read_settings(SIZING).start
+    if built:
+        return sizing.Evaluation(variables, object(), {}, -shortfall, [("ugb", "tt_27", "short", -shortfall)],
+                                 current)
+    return sizing.Evaluation(variables, None, {}, -1.0, [("model", None, "Rc = 1/gm6 needs l under 1.8 um", -1.0)],
+                             float("inf"))
+
+
+@pytest.mark.parametrize("first_built", [True, False])
+def test_a_point_that_cannot_be_built_never_ranks_first(first_built):
+    # The buildable point falls short by more than the unbuildable one's nominal shortfall
+    built, unbuilt = evaluation(True, 5.0), evaluation(False, 1.0)
+    candidates = [built, unbuilt] if first_built else [unbuilt, built]
+    print(f"ranks: built {built.rank}, unbuilt {unbuilt.rank}")
+    assert max(candidates, key=lambda item: item.rank) is built
+
+
+def test_message_of_an_unbuildable_closest_point(monkeypatch):
+    sizer = toy_sizer(("tt_27",), monkeypatch)
+    text = sizer._shortfall(evaluation(False, 1.0))
+    print(text)
+    assert "inf uA" not in text
+    assert "can be built and predicted" in text and "Rc = 1/gm6 needs l" in text
+
+
+def test_headroom_shortfall_is_printed_in_volts(monkeypatch):
+    sizer = toy_sizer(("tt_27",), monkeypatch)
+    short = sizing.Evaluation(sizer.settings.start, object(), {}, -0.064,
+                              [("margin_m5_v", "ss_m40_1v62", "-0.014 V against 0.050 V", -0.064)], 150.0)
+    text = sizer._shortfall(short)
+    print(text)
+    line = next(line for line in text.splitlines() if "margin_m5_v" in line)
+    assert line.endswith("(-0.064 V)") and "%" not in line
