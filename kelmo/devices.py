@@ -49,6 +49,7 @@ class OperatingPoint:
     cgb: float
     cdb: float
     csb: float
+    cm: float = 0.0
 
     @property
     def overdrive(self):

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from . import amplifier, emit, thesis
+from . import amplifier, emit, network, thesis
 from .devices import Bias, Junction, ModelError
 
 UM = 1e-6
@@ -183,9 +183,6 @@ class Model:
         result["model.rc_ohm"] = Figure(rc, "Ohm")
         result["model.vsg8_v"] = Figure(bias["m8"].vgs, "V")
 
-        # Rows of the specification
-        result["dc_gain"] = Figure(value("gain_db"), "dB")
-
         # Eq 36 keeps only gm6 R1 R2 Cc of the first-order coefficient; the other two terms lower
         # the dominant pole by 1/A2 of the second stage, about 4% here
         m4 = self._point("m4", devices["m4"], table_corner, i5 / 2, bias["m3"].vgs)
@@ -197,10 +194,23 @@ class Model:
         zero = value("zero_hz")
         tau = 1 / (2 * math.pi * zero) if math.isfinite(zero) else 0.0
         gain = 10 ** (value("gain_db") / 20)
-        crossing = thesis.ugb(gain, poles, tau)
+        poles_crossing = thesis.ugb(gain, poles, tau)
         result["model.p1_exact_hz"] = Figure(dominant / (2 * math.pi), "Hz")
-        result["ugb"] = Figure(crossing / (2 * math.pi) * 1e-6, "MHz")
-        result["phase_margin"] = Figure(thesis.phase_margin(crossing, poles, tau), "deg")
+        result["model.ugb_poles_mhz"] = Figure(poles_crossing / (2 * math.pi) * 1e-6, "MHz")
+        result["model.pm_poles_deg"] = Figure(thesis.phase_margin(poles_crossing, poles, tau), "deg")
+
+        # Rows of the loop, from the nodal solution of the small-signal circuit
+        circuit = self.small_signal(point, devices, table_corner, vdd, bias, cc_drawn, rc)
+        try:
+            loop = network.loop_figures(lambda frequencies: -circuit.solve(frequencies)["out"])
+        except ModelError as error:
+            raise ModelError(f"{error} at {corner.name}") from None
+        for index, pole in enumerate(circuit.poles()[:4], 1):
+            result[f"model.loop_p{index}_hz"] = Figure(abs(pole), "Hz")
+        crossing = 2 * math.pi * loop.ugb_hz
+        result["dc_gain"] = Figure(loop.gain_db, "dB")
+        result["ugb"] = Figure(loop.ugb_hz * 1e-6, "MHz")
+        result["phase_margin"] = Figure(loop.pm_deg, "deg")
         result["supply_current"] = Figure((conditions.ibias + i5 + i7) * 1e6, "uA")
         rise, fall = self.slew(devices, table_corner, vdd, bias, cc, wiring, crossing / (2 * math.pi), ctl)
         result["slew_rise"] = Figure(rise, "V/us")
@@ -218,19 +228,84 @@ class Model:
         result["pd_current"] = Figure(self.pd_current(point, devices, table_corner, vdd) * 1e9, "nA")
         return result
 
+    # Small-signal circuit of the follower's loop
+
+    def small_signal(self, point, devices, corner, vdd, bias, cc, rc):
+        """The follower's loop broken at M1's gate, as a network driven at inn.
+
+        Every device capacitance joins the nodes it joins in the circuit: the pair's bodies are
+        the tail, so its drain junctions lie from mir and n1 to the tail. Each transconductance
+        lags by its transcapacitance, and the wiring joins the nets that the layout joins. The
+        output carries the load of M1's gate and of inn's wiring, as the closed follower does.
+        """
+        conditions = self.conditions
+        m1, m3, i5, i7 = bias["m1"], bias["m3"], bias["i5"], bias["i7"]
+        m4 = self._point("m4", devices["m4"], corner, i5 / 2, m3.vgs)
+        m5 = self._point("m5", devices["m5"], corner, i5, vdd - conditions.vcm - m1.vgs)
+        m6 = self._point("m6", devices["m6"], corner, i7, conditions.vcm)
+        m7 = self._point("m7", devices["m7"], corner, i7, vdd - conditions.vcm)
+        circuit = network.Network(grounds=("vdd", "vss", "inp", "ibias", "pd", "pdb"), driven="inn")
+
+        # Input pair, mirror and tail
+        for gate, drain in (("inn", "mir"), ("inp", "n1")):
+            circuit.transconductance("tail", drain, "tail", gate, m1.gm, m1.cm)
+            circuit.conductance("tail", drain, m1.gds)
+            circuit.capacitance(gate, "tail", m1.cgs + m1.cgb)
+            circuit.capacitance(gate, drain, m1.cgd)
+            circuit.capacitance(drain, "tail", m1.cdb)
+        circuit.transconductance("mir", "vss", "mir", "vss", m3.gm, m3.cm)
+        circuit.conductance("mir", "vss", m3.gds)
+        circuit.capacitance("mir", "vss", m3.cgs + m3.cgb + m3.cdb + m4.cgs + m4.cgb)
+        circuit.transconductance("n1", "vss", "mir", "vss", m4.gm, m4.cm)
+        circuit.conductance("n1", "vss", m4.gds)
+        circuit.capacitance("mir", "n1", m4.cgd)
+        circuit.capacitance("n1", "vss", m4.cdb)
+        circuit.conductance("tail", "vdd", m5.gds)
+        circuit.capacitance("tail", "vdd", m5.cdb)
+        circuit.capacitance("tail", "ibias", m5.cgd)
+
+        # Second stage, compensation and load
+        circuit.transconductance("out", "vss", "n1", "vss", m6.gm, m6.cm)
+        circuit.conductance("out", "vss", m6.gds)
+        circuit.capacitance("n1", "vss", m6.cgs + m6.cgb)
+        circuit.capacitance("n1", "out", m6.cgd)
+        circuit.capacitance("out", "vss", m6.cdb)
+        circuit.conductance("out", "vdd", m7.gds)
+        circuit.capacitance("out", "vdd", m7.cdb)
+        circuit.capacitance("out", "ibias", m7.cgd)
+        circuit.conductance("n1", "z", 1 / rc)
+        circuit.capacitance("z", "out", cc)
+        circuit.capacitance("out", "vss", conditions.cl + m1.cgs + m1.cgb + m1.cgd)
+
+        # Wiring between the nets it joins; inn is out in the follower
+        for first, second, value in self.parasitics.between(point):
+            if {first, second} == {"inn", "out"}:
+                continue
+            circuit.capacitance(first, second, value)
+            if "inn" in (first, second):
+                circuit.capacitance("out", "vss", value)
+        levels = {"vdd": vdd, "vss": 0.0, "tail": conditions.vcm + m1.vgs, "mir": m3.vgs, "n1": m3.vgs,
+                  "z": m3.vgs, "out": conditions.vcm, "inn": conditions.vcm, "inp": conditions.vcm,
+                  "ibias": vdd - bias["m8"].vgs, "pd": 0.0, "pdb": vdd}
+        for net, body, value in [*self.parasitics.junctions(point, self.tables, corner, levels),
+                                 *self.parasitics.dummy_gates(self.tables, corner, levels)]:
+            circuit.capacitance(net, body, value)
+        return circuit
+
     # Slew of the capacitive inverting bench
 
     def slew(self, devices, corner, vdd, bias, cc, wiring, ugb_hz, ctl):
         """Rising and falling rates between the bench's 20% and 80% points, in V/us.
 
-        The rise is held by I5 into Cc or by I7 into Cc and the load (eq 56), the fall by I5 into
-        Cc and a share of the tail node, which moves with the inverting input at the feedback
-        factor. That split follows the hand-sized OTA's slew runs at tt_27, whose rise matched
-        I5/Cc (19.2 V/us) and whose fall was 6% slower. I5 is taken at the tail's level while
-        the pair is steered: during the rise the inverting input sits below VCM by half its
-        first dip, on average over the timed window, which widens M5's VSD. Slewing hands
-        over to linear settling once the error falls to the slew rate times the closed loop's
-        time constant.
+        The rise is held by I5 or by I7 into Cc and the load (eq 56), the fall by I5. While the
+        output slews, the inverting input moves at the feedback factor times its rate, and I5
+        also charges what that moves against a fixed node. In the rise M1 carries I5 and the
+        tail follows M1's gate, so the tail's junctions and wiring and the gate of the idle M2
+        take their share. In the fall M2 carries I5 with its gate at VCM, the tail stays put,
+        and the gate of the idle M1 takes the share. I5 is taken at the tail's level while the pair is steered: during the rise the
+        inverting input sits below VCM by half its first dip, on average over the timed window,
+        which widens M5's VSD. Slewing hands over to linear settling once the error falls to
+        the slew rate times the closed loop's time constant.
         """
         conditions = self.conditions
         m1 = bias["m1"]
@@ -250,8 +325,14 @@ class Model:
         middle = (conditions.slew_from + conditions.slew_to) / 2
         i7_rise, _ = self._current_at(devices["m7"], corner, bias["m8"].vgs, vdd - middle)
 
-        rise = thesis.slew_rate(i5_rise / 2, i7_rise, cc, load)
-        fall = i5_fall / (cc + tail * feedback)
+        # The idle device's gate to its source and body, at the steered VSG less the input's excursion
+        _, idle = self._current_at(devices["m1"], corner, steered - dip, bias["vds1"])
+        idle_gate = (idle["cgg"] - idle["cgd"]) * devices["m1"].w / self.tables.table(devices["m1"].model, corner).width
+
+        # Eq 56 with the moving share beside Cc in its first term; its second keeps Cc plus the load
+        rising_share = (tail + idle_gate) * feedback
+        rise = thesis.slew_rate(i5_rise / 2, i7_rise, cc + rising_share, load - rising_share)
+        fall = i5_fall / (cc + idle_gate * feedback)
         tau = 1 / (2 * math.pi * ugb_hz * feedback)
 
         def measured(rate):

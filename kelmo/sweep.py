@@ -33,8 +33,8 @@ DIFFUSION_UM = 0.29
 JUNCTIONS = ((2.9, 20.58), (5.8, 20.58), (2.9, 41.16))
 
 # Quantities saved from the kit's model, and how each table quantity is made of them
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "capbd")
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdg", "cgso", "cgdo", "cgbo", "capbd")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cm", "cdb")
 
 
 def locked_corners(lock=LOCK):
@@ -194,6 +194,9 @@ def build_table(device, corner, kit, folder):
             arrays["cgg"][slot, position] = raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]
             arrays["cgs"][slot, position] = -raw["cgs"] + raw["cgso"]
             arrays["cgd"][slot, position] = -raw["cgd"] + raw["cgdo"]
+            # The drain charge follows the gate (cdg) where the gate charge barely follows the drain
+            # (cgd); the difference is the transcapacitance Cm that delays gm
+            arrays["cm"][slot, position] = -raw["cdg"] + raw["cgd"]
             arrays["cdb"][slot, position] = raw["capbd"]
     for name, array in arrays.items():
         if not numpy.all(numpy.isfinite(array)):

@@ -293,4 +293,4 @@ class Tables:
         cdb = self.junction(device, corner, diffusion.drain_area, diffusion.drain_perimeter, bias.w, bias.vds + bias.vsb)
         csb = self.junction(device, corner, diffusion.source_area, diffusion.source_perimeter, bias.w, bias.vsb)
         return OperatingPoint(values["gm"] * scale, values["gds"] * scale, values["gmb"] * scale, values["vgs"],
-                              values["vth"], values["vdsat"], cgs, cgd, cgb, cdb, csb)
+                              values["vth"], values["vdsat"], cgs, cgd, cgb, cdb, csb, values["cm"] * scale)

@@ -175,7 +175,8 @@ def test_predict_prints_every_figure_with_its_unit(capsys):
     (["predict", str(CASE), "--cards", str(CARDS), "--corner", "tt_27"], "one corner 'nominal'"),
 ])
 def test_predict_fails_with_a_message(capsys, arguments, message):
-    assert cli.main(arguments) == 1
+    # An input that cannot be read or used ends with 2
+    assert cli.main(arguments) == 2
     assert message in capsys.readouterr().err
 
 

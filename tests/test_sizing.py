@@ -45,7 +45,7 @@ def test_sizing_file_that_cannot_be_used_fails(tmp_path, case, message):
 
 def test_sizing_file_without_a_margin_ends_with_2(tmp_path):
     path = tmp_path / "sizing.toml"
-    path.write_text((CASES / "sizing_tt.toml").read_text().replace("ugb = {rel = 0.08}\n", ""))
+    path.write_text((CASES / "sizing_tt.toml").read_text().replace("ugb = {rel = 0.03}\n", ""))
     result = size(path, "--design", tmp_path / "design.toml", "--prediction", tmp_path / "prediction.csv")
     assert result.returncode == 2
     assert "[margin] has no ugb" in result.stderr
@@ -53,7 +53,7 @@ def test_sizing_file_without_a_margin_ends_with_2(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("ugb = {rel = 0.08}\n", "", "[margin] has no ugb"),
+    ("ugb = {rel = 0.03}\n", "", "[margin] has no ugb"),
     ("cl_pf = 2.0", "cl_pf = -2.0", "cl_pf = -2.0 must be above zero"),
     ("pair_fingers = 8\n", "pair_fingers = 9\n", "is not on its grid"),
     ("rc_width_um = 5.73", "rc_width_um = 5.0", "is not one of the kit's widths"),

@@ -72,7 +72,7 @@ def made_up_run(folder, device="nfet_01v8", drop=None):
     instances = len(VSB) * len(LENGTHS_UM)
     names, columns = ["v(v-sweep)"], [numpy.tile(vgs, len(vds))]
     sample = {"id": 1e-6, "gm": 2e-5, "gds": 3e-7, "gmbs": 4e-6, "vth": 0.5, "vdsat": 0.1, "cgg": 10e-15,
-              "cgs": -6e-15, "cgd": -1e-15, "cgso": 2e-15, "cgdo": 2e-15, "cgbo": 0.5e-15, "capbd": 3e-15}
+              "cgs": -6e-15, "cgd": -1e-15, "cdg": -4e-15, "cgso": 2e-15, "cgdo": 2e-15, "cgbo": 0.5e-15, "capbd": 3e-15}
     for index in range(instances):
         for name in SAVED:
             key = f"{model_path(device, index)}[{name}]"
@@ -99,6 +99,7 @@ def test_table_from_a_run(tmp_path):
     assert table["cgg"][first] == pytest.approx(10e-15 + 2e-15 + 2e-15 + 0.5e-15)
     assert table["cgs"][first] == pytest.approx(6e-15 + 2e-15)
     assert table["cgd"][first] == pytest.approx(1e-15 + 2e-15)
+    assert table["cm"][first] == pytest.approx(4e-15 - 1e-15)
 
     # Instance 9 is the second length at VSB = 0.3 V
     assert table["gm"][1, 1, 0, 0] == pytest.approx(2e-5 * 1.09)

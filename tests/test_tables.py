@@ -48,6 +48,7 @@ def made_up(device="nfet_01v8", corner="tt_27", kit="sky130A", current=None):
         "cgg": 1e-14 * length_um + 0 * vgs,
         "cgs": 0.6e-14 * length_um + 0 * vgs,
         "cgd": 0.1e-14 * length_um + 0 * vgs,
+        "cm": 0.2e-14 * length_um + 0 * vgs,
         "cdb": 2e-15 + 0 * vgs,
     }
     if current is not None:

@@ -11,7 +11,7 @@ FREQUENCY = 1e3
 
 
 def direct(folder, device, w_um, l_um, vgs, vds):
-    """ID, gm, gds and Cgg of one transistor at tt and 27 C, from an operating point and two AC runs."""
+    """ID, gm, gds, gmb, Cgg and Cm of one transistor at tt and 27 C, from an operating point and three AC runs."""
     sign = 1 if device == "nfet_01v8" else -1
     deck = f"""* {device} {w_um} x {l_um} um at VGS {vgs} V, VDS {vds} V
 .lib {kit_library()} tt
@@ -26,7 +26,8 @@ op
 let current = abs(i(vd))
 let vth = abs(@m.xm.msky130_fd_pr__{device}[vth])
 let vdsat = abs(@m.xm.msky130_fd_pr__{device}[vdsat])
-print current vth vdsat
+let cm = -@m.xm.msky130_fd_pr__{device}[cdg] + @m.xm.msky130_fd_pr__{device}[cgd]
+print current vth vdsat cm
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
 let gm = abs(real(i(vd)))
 let cgg = abs(imag(i(vg))) / (2 * pi * {FREQUENCY:g})
@@ -45,7 +46,7 @@ print gmb
 .end
 """
     print(f"running ngspice on {device} {w_um} x {l_um} um")
-    figures = run_deck(folder, deck, ("current", "vth", "vdsat", "gm", "cgg", "gds", "gmb"))
+    figures = run_deck(folder, deck, ("current", "vth", "vdsat", "cm", "gm", "cgg", "gds", "gmb"))
     return figures
 
 
@@ -55,7 +56,8 @@ def compare(tmp_path, device, w_um, l_um, vgs, vds):
     w, l = w_um * 1e-6, l_um * 1e-6
     junction = Junction(w * 0.29e-6, w * 0.29e-6, 2 * (w + 0.29e-6), 2 * (w + 0.29e-6))
     point = tables.point(device, Bias(w, l, simulated["current"], vds, 0.0, junction), "tt_27")
-    looked_up = {"gm": point.gm, "gds": point.gds, "cgg": point.cgs + point.cgd + point.cgb, "gmb": point.gmb}
+    looked_up = {"gm": point.gm, "gds": point.gds, "cgg": point.cgs + point.cgd + point.cgb, "gmb": point.gmb,
+                 "cm": point.cm}
     errors = {name: looked_up[name] / simulated[name] - 1 for name in looked_up}
     print(f"{device} {w_um} x {l_um} um at {simulated['current'] * 1e6:.3f} uA, VDS {vds} V: VGS {point.vgs:.4f} V "
           f"(direct {vgs} V), VTH {point.vth:.4f} V ({simulated['vth']:.4f}), VDSsat {point.vdsat:.4f} V "
