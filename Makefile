@@ -49,7 +49,7 @@ pelgrom-report: deps
 	$(PYTHON) -m kelmo.mismatch --out build/mismatch --report doc/pelgrom.rst
 
 # Validation set: points sized for specifications of the project's own, drawn and signed off
-POINTS = v1 v2 v3 v4 v5 v6
+POINTS = v1 v2 v3 v4 v5 v6 v7
 VALIDATION = tests/fixtures/validation
 JOBS ?= 2
 

@@ -162,14 +162,36 @@ proc paint_tracks {} {
     }
 }
 
+# Refuse a column that would stretch a track to within 0.14 um of another track. Columns of other
+# blocks can push a column past the end of its row, where the next row has tracks at nearly the same height.
+# A track is 0.3 um wide and reaches 0.3 um past its end points.
+proc crowds {keys x} {
+    global track
+    foreach key $keys {
+        if {![info exists track($key)]} continue
+        lassign $track($key) y x0 x1
+        set x0 [expr {min($x0, $x)}]
+        set x1 [expr {max($x1, $x)}]
+        foreach other [array names track] {
+            if {$other in $keys} continue
+            lassign $track($other) other_y other_x0 other_x1
+            if {$other_x0 > $other_x1} continue
+            if {abs($other_y - $y) < 0.3 + 0.14 && $x0 - $other_x1 < 0.6 + 0.14 && $other_x0 - $x1 < 0.6 + 0.14} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
 # Claim a metal3 column at least 0.8 um from every other, since columns of different blocks share the channel.
 set columns {}
-proc claim_x {wanted} {
+proc claim_x {wanted {keys {}}} {
     global columns
     for {set step 0} {$step < 400} {incr step} {
         foreach sign {1 -1} {
             set x [snapped [expr {$wanted + $sign * $step * 0.05}]]
-            set free 1
+            set free [expr {![crowds $keys $x]}]
             foreach used $columns {
                 if {abs($used - $x) < 0.8} {set free 0; break}
             }
@@ -185,7 +207,7 @@ proc claim_x {wanted} {
 # Skip a track that a row does not have, as a pair row with one finger of each device lacks a drain.
 proc column {wanted keys} {
     global track
-    set x [claim_x $wanted]
+    set x [claim_x $wanted $keys]
     set ys {}
     foreach key $keys {
         if {![info exists track($key)]} continue
@@ -393,7 +415,7 @@ proc gate_keys {row} {
 
 # tie a source track to its ring
 proc tie_to_ring {key wanted ring} {
-    set x [claim_x $wanted]
+    set x [claim_x $wanted [list $key]]
     set y [track_y $key]
     track_add $key $y $x
     via2 $x $y
