@@ -34,23 +34,27 @@ looked up in the gm/ID tables, and from the additions below, all in ``kelmo.ota`
    * - Wiring
      - ``cells/ota/parasitics.toml``, written by ``python3 -m kelmo.parasitics`` from the
        extracted netlist and ``report.json`` of the last layout's sign-off run. It holds the
-       wiring capacitance of every pair of nets and the diffusion that the layout adds to each
-       net (dummies and shared strips). Each pair is scaled by the mean, over its two nets, of
-       the ratio of the device width on the net to the width in that layout (Cc's sides for
-       ``z``), and supplies do not scale. Capacitance from out to z, n1 to out and n1 to inn is
-       added to Cc.
-   * - Dominant pole
-     - The whole first-order coefficient, R1 (C1 + Cc) + R2 (CTL + Cc) + gm6 R1 R2 Cc. Eq 36
-       keeps only its last term, which puts the unity-gain frequency about 4% high.
-   * - Miller capacitance
-     - Cc plus M6's gate-drain capacitance, which eq 39 counts at the output instead.
-   * - Follower's load
-     - M1's gate capacitance and the inverting input's wiring, since the follower ties the
-       inverting input to the output.
+       wiring capacitance of every pair of nets, the diffusion that the layout adds to each net
+       (dummies and shared strips) and the gate of every dummy. Each pair is scaled by the mean,
+       over its two nets, of the ratio of the device width on the net to the width in that
+       layout (Cc's sides for ``z``), and supplies do not scale. The junctions are taken at their
+       net's reverse bias, and a dummy's gate is an off device's gate to its source and body.
+   * - Loop
+     - The gain, unity-gain frequency and phase margin come from a nodal solution of the
+       follower's small-signal circuit (``kelmo.network``), broken at M1's gate as the loop
+       bench breaks it. Every device capacitance joins the nets it joins in the circuit, so the
+       pair's drain junctions and bodies lie on the tail, and M5's output capacitance
+       makes a tail pole. Each transconductance lags by its transcapacitance (the tables'
+       ``cm``), which gives the input pair a right-half-plane zero near gm1/Cm1. The wiring joins
+       the nets that the layout joins, and the crossing is found on a frequency grid narrowed four
+       times. The thesis's four poles and residual zero are still printed as model rows
+       (``model.p1_exact_hz`` to ``model.p4_hz``, ``model.ugb_poles_mhz``, ``model.pm_poles_deg``).
    * - Slew
-     - The slew bench's network. The rise is the lesser term of eq 56 with I5 taken at the
-       tail's level while the input dips. The fall is I5 over Cc and the tail's share at the
-       feedback factor. Both hand over to linear settling inside the timed window.
+     - The slew bench's network. The rise is eq 56 with I5 taken at the tail's level while the
+       input dips. In its first term, Cc is joined by the share that moves with the inverting
+       input: the tail's junctions and wiring and the idle M2's gate, times the feedback factor.
+       The fall is I5 over Cc and the idle M1's gate at the feedback factor. Both hand over to
+       linear settling inside the timed window.
    * - Wake
      - The bias gates charged by the bias current, the tail lifted from vss by I5, M6's gate
        raised (from vdd) or the output's overshoot to M6's VGS pulled back (from vss), then
@@ -61,7 +65,10 @@ looked up in the gm/ID tables, and from the additions below, all in ``kelmo.ota`
 
 Every binding row must hold at every corner with the margin of ``[margin]`` in
 ``cells/ota/sizing.toml``, and the bias conditions of eqs 27 to 30 must hold with the headroom
-of ``[headroom]``.
+of ``[headroom]``. Each margin covers the worst error of its row over the validation set (see
+"Validation set" below) on the side where the prediction is the better. Every point of the set
+was predicted with the wiring table scaled from the OTA's layout, so these errors include the
+wiring's scaling.
 
 .. list-table::
    :header-rows: 1
@@ -70,26 +77,30 @@ of ``[headroom]``.
      - Margin
      - Reason
    * - dc_gain
-     - 2 dB
-     - twice the compare tolerance
+     - 1.5 dB
+     - worst +1.01 dB (v4, ss_m40)
    * - ugb
-     - 8%
-     - the tolerance and the wiring's scaling from another layout
+     - 3%
+     - worst +1.3% (v1), +1.7% on the signed-off point
    * - phase_margin
-     - 4 deg
-     - the tolerance and the wiring's scaling
-   * - slew_rise, slew_fall
-     - 10%
-     - twice the tolerance
+     - 2 deg
+     - worst +1.2 deg (v7), and the wire resistance that the nodal model leaves out (0.65 deg
+       at v2 and tt_27)
+   * - slew_rise
+     - 6%
+     - worst +3.5% (v2), +5.8% on the signed-off point, where I7 holds the rise
+   * - slew_fall
+     - 4%
+     - worst +3.0% (v7)
    * - wake_from_low, wake_from_high
-     - 25%
-     - above the tolerance of 20%
+     - 15%
+     - worst -9.9% (v3) and -11.8% (v6)
    * - supply_current
      - 10%
-     - room for the bias current to run above nominal
+     - room for the bias current to run above nominal; the prediction's worst is -0.1%
    * - offset_3sigma
-     - 10%
-     - 40 samples estimate 3 sigma to about 11%
+     - 25%
+     - worst -23.5% (v6), about two standard errors of a 3 sigma read from 40 samples
 
 The objective is the least supply current. The variables are the finger counts and lengths of
 the finger grid in ``[group]`` (every finger 7 um wide, every length a grid length of the
@@ -303,6 +314,190 @@ without mismatch, against the worst of 40 samples. The power-down current holds 
 channels' leakage, while the simulated current is mostly junction leakage, which the tables do
 not hold. The area scales the wiring table's layout by the devices' footprint, and misses the
 rows and rings, which do not shrink with the devices.
+
+Validation set
+--------------
+
+The model was first corrected on the OTA's own layouts and then held to them, so the
+validation set holds it to design points that it was not corrected on. Each point is a
+specification of the project's own, sized by ``kelmo size signoff/validation/NAME.sizing.toml``,
+drawn by ``cells/ota/ota.tcl`` and run through ``signoff run signoff/validation/NAME.toml`` at
+the thirteen corners, with a limits file of its own that never includes the locked one.
+``signoff/validation/make_points.py`` writes the three files of each point. The other rows keep
+the OTA's limits, and both slew rows ask for 0.5 V in one period of the unity-gain frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Load
+     - Unity-gain frequency
+     - Phase margin
+     - Gain
+     - Current, sized
+   * - v1
+     - 1 pF
+     - 30 MHz
+     - 55 deg
+     - 60 dB
+     - 119.8 uA
+   * - v2
+     - 10 pF
+     - 5 MHz
+     - 60 deg
+     - 65 dB
+     - 111.3 uA
+   * - v3
+     - 5 pF
+     - 10 MHz
+     - 55 deg
+     - 70 dB
+     - 144.4 uA
+   * - v4
+     - 2 pF
+     - 12 MHz
+     - 65 deg
+     - 60 dB
+     - 110.1 uA
+   * - v5
+     - 3 pF
+     - 20 MHz
+     - 55 deg
+     - 60 dB
+     - 159.4 uA
+   * - v6
+     - 4 pF
+     - 8 MHz
+     - 55 deg
+     - 68 dB
+     - 73.4 uA
+   * - v7
+     - 1.5 pF
+     - 10 MHz
+     - 64 deg
+     - 60 dB
+     - 61.8 uA
+
+The points were sized with the model and margins of attempt 5 (commits 3b94ca7 to c557613) and
+have not been sized again since. Specifications tried first and refused by the search are not
+in the set. The least room for M5 at ss_m40_1v62 refused them, for example 2 pF at 20 MHz
+with 65 degrees, and 3 pF at 25 MHz with 58 degrees. For 7 pF at 6 MHz and 58 degrees the
+bare limits were met at 61.7 uA and only the margins refused.
+
+``make validate-NAME`` predicts the point with the present model, draws it into
+``build/validation/NAME/``, runs the sign-off and keeps the run's ``values.csv`` with a
+``run.toml`` that names the commit and the verdict. ``make validate`` runs all seven (each
+takes about 25 minutes on two cores), and ``make validation-points`` sizes them again.
+``python3 -m kelmo.validation`` prints the least and greatest error of each row over the set.
+
+Phase margin
+~~~~~~~~~~~~
+
+With the model of attempt 5 the phase margin read high at every corner of most points (up to
++3.8 degrees at v2 and ff_m40, twelve figures past the 3 degree tolerance). At v2 and tt_27 the
+loop bench was run on the schematic, on the layout extracted with capacitance only and on the
+layout extracted with wire resistance, and each node's AC voltage was set beside a nodal solution
+of the same circuit. Three parts of the circuit were missing from the thesis's four poles:
+
+- The input pair's gate-drain transcapacitance. In ngspice's operating point, M1's cgd less its
+  cdg is about 47 fF, which makes a right-half-plane zero near gm1/Cm1 (about 150 MHz)
+  and costs 2.8 degrees at the crossing.
+- The tail. The pair's bodies sit on the tail, so its drain junctions and M5's output capacitance
+  make a pole there, which the thesis's network grounds.
+- The dummies' gates, which the wiring table left out, on the tail, the mirror and n1.
+
+With these, the nodal model read 69.49 degrees against 69.37 on the schematic, and 67.72 degrees
+against 67.50 on the layout extracted with capacitance only. The wire resistance costs a further
+0.65 degrees (66.85 degrees on the layout with resistance), which the model leaves to the margin.
+These comparisons were run on decks derived from the loop bench at commit c557613, and
+the decks were not kept. The table quantity ``cm`` is checked against ngspice's operating point
+in ``tests/test_tables_ngspice.py``.
+
+A fit of four poles and a zero to the extracted loop (``python3 -m kelmo.loopfit``) did not settle.
+Up to 200 MHz it gave the dominant pole at 2.16 kHz (2.15 kHz in the model), a second pole at
+20.2 MHz (25.2 MHz from the thesis's eq 37), a third at 111 MHz and a right-half-plane zero at
+154 MHz, with a worst error of 59%. Fitted to 100 MHz or to 500 MHz, the third pole and the zero
+moved by a factor of two and the zero changed sides, so the fit was used only to place the zero.
+
+Rising slew
+~~~~~~~~~~~
+
+With the model of attempt 5 the rising slew read high (up to +14.7% at v2 and ss_m40_1v62),
+because it put the whole of I5 into Cc. ``study/slew/probe.py`` runs the slew bench on Magic's
+flat extraction (capacitance only) with a 0 V source in M5's, M1's and M2's drains and in Cc. At
+v2 and ss_m40_1v62, averaged between the 20% and 80% points of the rise, M5 gave 4.82 uA, of
+which 3.71 uA reached Cc, 0.11 uA still ran in M2, and the rest charged the tail, which followed
+the output at 0.49 V/V, and the mirror. The bench read 3.86 V/us (3.88 V/us on the layout with
+resistance). kelmo now joins to Cc the share that moves with the inverting input, the tail and
+the idle M2's gate at the feedback factor, and reads 4.02 V/us (+3.5%), against 4.45 V/us before.
+The charge of the mirror and of n1 (about 7% of I5 here) is left out.
+
+The error of each row over the seven points, before and after the change, as
+``python3 -m kelmo.validation`` prints it (before with the predictions of commit b19629f):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Tolerance
+     - Before
+     - Figures over, before
+     - After
+     - Figures over, after
+   * - dc_gain
+     - 1 dB
+     - -0.79 to +1.04 dB
+     - 5 of 91
+     - -0.81 to +1.01 dB
+     - 2 of 91
+   * - ugb
+     - 5%
+     - -1.96% to +1.16%
+     - 0
+     - -1.66% to +1.32%
+     - 0
+   * - phase_margin
+     - 3 deg
+     - -0.69 to +3.82 deg
+     - 12 of 91
+     - -1.63 to +1.19 deg
+     - 0
+   * - slew_rise
+     - 5%
+     - -6.97% to +14.68%
+     - 55 of 91
+     - -15.51% to +3.52%
+     - 28 of 91
+   * - slew_fall
+     - 5%
+     - -8.59% to +1.89%
+     - 16 of 91
+     - -6.05% to +3.02%
+     - 2 of 91
+   * - supply_current
+     - 5%
+     - -0.10% to +0.43%
+     - 0
+     - -0.10% to +0.43%
+     - 0
+   * - wake_from_low
+     - 20%
+     - -11.81% to +21.52%
+     - 1 of 91
+     - -9.85% to +23.23%
+     - 2 of 91
+   * - wake_from_high
+     - 20%
+     - -12.80% to +0.52%
+     - 0
+     - -11.78% to +2.00%
+     - 0
+
+The rising slew now errs low, on the safe side of its limit, down to -15.5% at v7 and
+ss_m40_rclow. There the probe read 13.16 V/us on the layout with capacitance only, above I5
+over the model's Cc (11.9 V/us), while only 5.52 uA of M5's 6.96 uA ran through Cc, so the rise
+at that corner is not held by I5 into Cc. Its cause was not found. The figures past their tolerance stay in ``tests/test_validation.py`` as strict expected
+failures and in ``signoff/pending`` as ``kelmo:miss:validation_*``.
 
 The hand-sized point
 --------------------

@@ -185,12 +185,15 @@ The kit varies only the threshold of these devices, so A_beta is a by-product of
 
 `kelmo size cells/ota/sizing.toml` sizes the OTA for the least supply current that holds every binding row of `signoff/ota.limits.toml`, with the margins of `cells/ota/sizing.toml`, at all thirteen corners of `signoff/ota.toml`. It writes `cells/ota/design.toml`, which names the command that wrote it, and `cells/ota/prediction.csv`, every figure kelmo predicts at every corner. The figures come from the thesis's constraint model on the gm/ID tables, with Cc and Rc at each corner and the last layout's wiring from `cells/ota/parasitics.toml`. `doc/sizing.rst` describes the model, the margins and the search, and the sizing file's keys are commented where they are set.
 
-A specification that no design on the finger grid meets ends with exit code 1, no file written, and the rows that fall short and those that bind:
+A specification that no design on the finger grid meets ends with exit code 1 and writes no file. kelmo names the rows that fall short at the closest point it found, the rows that bind there, and a bias shortfall in volts. A point that cannot be built (an Rc strip shorter than the kit's least length, say) never ranks above one that can. kelmo then searches again with every margin and headroom at zero and says whether the bare limits can be met, and at what current:
 
     kelmo size tests/cases/sizing/sizing_infeasible.toml
-    kelmo: the search found no design on the finger grid that meets every target; the closest, at 180.1 uA, falls short in:
-      ugb at tt_27: 53.35 against 216 MHz (-75.3%)
+    kelmo: the search found no design on the finger grid that meets every target; the closest, at 179.8 uA, falls short in:
+      ugb at tt_27: 59.81 against 206 MHz (-71.0%)
       ...
+    with no margins the search found no design that meets the bare limits either
+
+An input that cannot be read, such as a garbled sizing file or a missing margin entry, ends with exit code 2, as `kelmo compare` does.
 
 `kelmo compare PREDICTION VALUES --tolerances cells/ota/sizing.toml` prints each predicted figure beside the values of a `signoff run` or `signoff sim` (`build/signoff/ota/spec/values.csv`) with its error, and lists last every figure past its tolerance (gain 1 dB, unity-gain frequency and slew 5%, phase margin 3 degrees, current 5%, wake 20%). It exits with 1 when a figure is past its tolerance and with 2 when an input cannot be read. `kelmo predict DESIGN --sizing cells/ota/sizing.toml --out FILE` predicts any other design point, such as the hand-sized one in `tests/cases/design_hand.toml`.
 
