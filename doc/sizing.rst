@@ -81,20 +81,21 @@ wiring's scaling.
      - worst +1.01 dB (v4, ss_m40)
    * - ugb
      - 3%
-     - worst +1.3% (v1), +1.7% on the signed-off point
+     - worst +1.3% (v1), +0.5% on the signed-off point
    * - phase_margin
      - 2 deg
-     - worst +1.2 deg (v7), and the wire resistance that the nodal model leaves out (0.65 deg
+     - worst +1.3 deg (v7), and the wire resistance that the nodal model leaves out (0.65 deg
        at v2 and tt_27)
    * - slew_rise
      - 6%
-     - worst +3.5% (v2), +5.8% on the signed-off point, where I7 holds the rise
+     - worst +3.5% (v2), and +5.8% on the point of attempt 4, where I7 holds the rise
    * - slew_fall
      - 4%
-     - worst +3.0% (v7)
+     - worst +3.0% (v7), +4.0% on the signed-off point
    * - wake_from_low, wake_from_high
      - 15%
-     - worst -9.9% (v3) and -11.8% (v6)
+     - worst -9.9% (v3) and -11.8% (v6); -15.1% on the signed-off point at ff_125, past the
+       margin, where the row has 93% to spare
    * - supply_current
      - 10%
      - room for the bias current to run above nominal; the prediction's worst is -0.1%
@@ -202,20 +203,35 @@ to ``sizing_attempt4_values.csv``.
    * - 5, sizing only
      - the same design point as attempt 4
      - not run again, since the design point did not change
-     - Two figures lie past their tolerance (below).
-     - nothing; this is the signed-off point and its prediction
+     - On the validation set (below), sized with this model, the phase margin read up to 3.8
+       degrees high and the rising slew up to 14.7% high. The margins had been set without a
+       point that the model was not corrected on.
+     - the nodal loop with the pair's transcapacitance, the tail and the dummies' gates; the
+       rising slew with the share that moves with the inverting input; each margin set from the
+       set's worst error (see "Validation set")
+   * - 6, commit b9f99ef
+     - M1, M2 10 x 7/0.4; M3, M4 1 x 7/1.5; M6 9 x 7/0.25; M5, M7, M8 2, 12, 2 x 7/0.6;
+       Cc 16.5 um; 82.2 uA predicted, 82.2 uA simulated
+     - none; least phase margin 56.5 deg at ff_125
+     - The rising slew reads 10.6% to 15.6% low at every corner, on the safe side. The point of
+       attempt 4 is predicted at 8.9 mV of offset against the 7.5 mV that the offset's new
+       margin of 25% allows, so the search could not stay there. Gain, phase margin and
+       unity-gain frequency bind at the sixth point, with 0.9%, 0.7% and 2.0% to spare.
+     - nothing yet; the rising slew stands as a listed miss
 
-The first design point failed one row. The fourth is the signed-off point, and the README
-gives its figures. Between the first and the fourth the supply current fell from 92.6 uA to
-71.9 uA, most of it at the fourth, once the offset was counted right.
+The first design point failed one row. The fourth and the sixth met every row, and the sixth is
+the signed-off point, whose figures the README gives. Between the first and the fourth the
+supply current fell from 92.6 uA to 71.9 uA, most of it at the fourth, once the offset was
+counted right. At the sixth it rose to 82.2 uA. The point of attempt 4 no longer meets the offset's margin,
+which grew from 10% to 25% to cover the set's worst offset error.
 
 Prediction against the signed-off run
 -------------------------------------
 
 ``kelmo compare cells/ota/prediction.csv build/signoff/ota/spec/values.csv --tolerances
-cells/ota/sizing.toml`` with the prediction of attempt 5 on the run of attempt 4 (commit
-e671fb0, kept as ``tests/fixtures/sizing_attempt4_values.csv``) gives these rows. The error
-range runs over the thirteen corners, and the figures at the row's limiting corner are shown.
+cells/ota/sizing.toml`` with the prediction of attempt 6 on its run (the tree of commit b9f99ef,
+kept as ``tests/fixtures/sizing_attempt6_values.csv``) gives these rows. The error range runs
+over the thirteen corners, and the figures at the row's limiting corner are shown.
 
 .. list-table::
    :header-rows: 1
@@ -228,85 +244,86 @@ range runs over the thirteen corners, and the figures at the row's limiting corn
      - Tolerance
    * - dc_gain
      - ff_125_1v62
-     - 62.01 dB
-     - 62.65 dB
+     - 62.04 dB
+     - 62.66 dB
      - -0.7 to +1.0 dB
      - 1 dB
    * - ugb
      - ss_125
-     - 16.29 MHz
-     - 16.02 MHz
-     - +1.0% to +2.0%
+     - 15.81 MHz
+     - 15.73 MHz
+     - -0.2% to +0.5%
      - 5%
    * - phase_margin
      - ff_125
-     - 59.4 deg
-     - 58.6 deg
-     - +0.6 to +1.3 deg
+     - 57.4 deg
+     - 56.5 deg
+     - +0.7 to +1.0 deg
      - 3 deg
    * - slew_rise
      - ss_m40_1v62
-     - 13.16 V/us
-     - 12.89 V/us
-     - +0.4% to +5.6%
+     - 12.43 V/us
+     - 14.16 V/us
+     - -15.6% to -10.5%
      - 5%
    * - slew_fall
      - ss_m40_1v62
-     - 13.95 V/us
-     - 13.88 V/us
-     - -2.0% to +0.6%
+     - 12.97 V/us
+     - 12.52 V/us
+     - +2.4% to +4.0%
      - 5%
    * - wake_from_low
      - ss_m40_1v62
-     - 0.099 us
-     - 0.101 us
-     - -12.4% to +10.2%
+     - 0.121 us
+     - 0.119 us
+     - -15.1% to +1.8%
      - 20%
    * - wake_from_high
      - ss_m40
-     - 0.233 us
-     - 0.238 us
-     - -3.7% to -0.8%
+     - 0.280 us
+     - 0.284 us
+     - -10.2% to -0.5%
      - 20%
    * - supply_current
      - ff_125
-     - 71.85 uA
-     - 71.80 uA
-     - 0.0% to +0.3%
+     - 82.23 uA
+     - 82.18 uA
+     - -0.1% to +0.2%
      - 5%
    * - offset_3sigma
      - tt_27
-     - 8.91 mV
-     - 9.04 mV
-     - -1.5%
+     - 7.28 mV
+     - 6.06 mV
+     - +20.1%
      - none
    * - cmrr_1k
      - tt_27
-     - 79.7 dB
-     - 76.1 dB
-     - +4.7%
+     - 79.9 dB
+     - 73.6 dB
+     - +8.6%
      - none
    * - psrr_1k
      - ss_m40_1v62
-     - 78.1 dB
-     - 78.6 dB
-     - -1.6% to +0.6%
+     - 79.3 dB
+     - 79.1 dB
+     - -1.5% to +1.2%
      - none
    * - pd_current
-     - ff_125
-     - 0.003 nA
-     - 0.098 nA
+     - ff_125_rchigh
+     - 0.002 nA
+     - 0.080 nA
      - -97% to -100%
      - none
    * - area
      - bounding box
-     - 1658 um2
-     - 2152 um2
-     - -23%
+     - 1989 um2
+     - 2027 um2
+     - -1.9%
      - none
 
-Two figures lie past their tolerance, the rising slew at ff_m40 and ss_m40_rclow (5.6% high),
-and they stand in ``signoff/pending`` as the listed miss ``kelmo:miss:predict_slew_rise``.
+The rising slew lies past its tolerance at all thirteen corners, 10.5% to 15.6% low, and stands
+in ``signoff/pending`` as the listed miss ``kelmo:miss:predict_slew_rise``. It errs on the safe
+side, and it did not bind the sizing (17% to spare at ss_m40_1v62).
 
 The rows without a tolerance are printed only. The offset is the Pelgrom model's mean plus
 3 sigma against 40 samples, so it reads the model against a sample of it. The CMRR is eq 58
@@ -394,7 +411,7 @@ Phase margin
 ~~~~~~~~~~~~
 
 With the model of attempt 5 the phase margin read high at every corner of most points (up to
-+3.8 degrees at v2 and ff_m40, twelve figures past the 3 degree tolerance). At v2 and tt_27 the
++3.8 degrees at v2 and ff_m40, thirteen figures past the 3 degree tolerance). At v2 and tt_27 the
 loop bench was run on the schematic, on the layout extracted with capacitance only and on the
 layout extracted with wire resistance, and each node's AC voltage was set beside a nodal solution
 of the same circuit. Three parts of the circuit were missing from the thesis's four poles:
@@ -433,7 +450,10 @@ the idle M2's gate at the feedback factor, and reads 4.02 V/us (+3.5%), against 
 The charge of the mirror and of n1 (about 7% of I5 here) is left out.
 
 The error of each row over the seven points, before and after the change, as
-``python3 -m kelmo.validation`` prints it (before with the predictions of commit b19629f):
+``python3 -m kelmo.validation`` prints it. Before is the prediction of commit b19629f against the
+same runs. The runs are those of each point's ``run.toml``: v1 and v2 at commit 3b94ca7, v3 to
+v5 at 2d81972, v6 at c557613, and v7 at 99d10df, after its layout was mended (its first run
+failed DRC).
 
 .. list-table::
    :header-rows: 1
@@ -459,20 +479,20 @@ The error of each row over the seven points, before and after the change, as
    * - phase_margin
      - 3 deg
      - -0.69 to +3.82 deg
-     - 12 of 91
-     - -1.63 to +1.19 deg
+     - 13 of 91
+     - -1.63 to +1.29 deg
      - 0
    * - slew_rise
      - 5%
-     - -6.97% to +14.68%
+     - -6.92% to +14.68%
      - 55 of 91
-     - -15.51% to +3.52%
+     - -15.47% to +3.52%
      - 28 of 91
    * - slew_fall
      - 5%
      - -8.59% to +1.89%
      - 16 of 91
-     - -6.05% to +3.02%
+     - -6.05% to +3.03%
      - 2 of 91
    * - supply_current
      - 5%
@@ -509,8 +529,9 @@ ss_m40_1v62) as ``tests/fixtures/hand_signoff_values.csv``::
     kelmo predict tests/cases/design_hand.toml --sizing cells/ota/sizing.toml --out build/hand.csv
     kelmo compare build/hand.csv tests/fixtures/hand_signoff_values.csv --tolerances cells/ota/sizing.toml
 
-With the model and wiring of attempt 5, every figure of the hand-sized point with a tolerance
-lies within it (``tests/test_prediction_errors.py``). Its fingers are 5 um wide, which the tables do not hold exactly (``kelmo:miss:tables_finger_width``).
+With the model and wiring of attempt 6, every figure of the hand-sized point with a tolerance
+lies within it except the rising slew, which reads 6.4% low at tt_m40 and stands as the listed
+miss ``kelmo:miss:predict_hand_slew_rise`` (``tests/test_prediction_errors.py``). Its fingers are 5 um wide, which the tables do not hold exactly (``kelmo:miss:tables_finger_width``).
 
 Faults on the signed-off point
 ------------------------------
@@ -551,4 +572,11 @@ Left open
   (``kelmo:ring2:integrators``).
 - The search is local, so a lower current may exist on the grid.
 - The wiring table comes from the layout of the attempt before, so a new design point is sized
-  with the wiring of its predecessor.
+  with the wiring of its predecessor. The table in ``cells/ota/parasitics.toml`` is still that of
+  attempt 4's layout.
+- The rising slew reads 10.5% to 15.6% low on the signed-off point. There kelmo's slew before the
+  hand-over to settling is 13.70 V/us at ss_m40_1v62, the hand-over takes it to 12.43 V/us, and
+  the bench reads 14.16 V/us, so the first-order hand-over is the likely cause. The model was not
+  changed again, since the error is on the safe side and the row does not bind.
+- The charge of the mirror and of n1 during the rise (about 7% of I5 at v2) is left out of the
+  slew.

@@ -11,7 +11,7 @@ from kelmo import compare
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "cells" / "ota" / "sizing.toml"
 PREDICTION = ROOT / "cells" / "ota" / "prediction.csv"
-SIGNED_OFF = ROOT / "tests" / "fixtures" / "sizing_attempt4_values.csv"
+SIGNED_OFF = ROOT / "tests" / "fixtures" / "sizing_attempt6_values.csv"
 HAND_VALUES = ROOT / "tests" / "fixtures" / "hand_signoff_values.csv"
 HAND = ROOT / "tests" / "cases" / "design_hand.toml"
 HALF_WIDTH_VALUES = ROOT / "tests" / "fixtures" / "m6_half_width_loop_values.csv"
@@ -35,7 +35,7 @@ def over(prediction, values, row):
 
 
 MISSES = {
-    "slew_rise": miss("predict_slew_rise", "slew_rise is predicted 5.6% high at ff_m40 and ss_m40_rclow"),
+    "slew_rise": miss("predict_slew_rise", "slew_rise is predicted 10.5% to 15.6% low at every corner"),
 }
 
 @pytest.mark.parametrize("row", [pytest.param(row, marks=MISSES[row]) if row in MISSES else row for row in ROWS])

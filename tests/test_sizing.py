@@ -203,12 +203,12 @@ def test_search_finds_the_least_current(order, monkeypatch):
     sizer = toy_sizer(order, monkeypatch)
     best = sizer.size(sizer.settings.start)
 
-    # ugb 16.2 at ss_125 needs tail / diode of 2.53, phase margin 59 needs output / diode of 3.6
+    # ugb 15.45 at ss_125 needs tail / diode of 2.41, phase margin 57 needs output / diode of 2.8
     tail = best.variables["tail_fingers"] / best.variables["diode_fingers"]
     output = best.variables["output_fingers"] / best.variables["diode_fingers"]
     print(f"corners {order}: tail {tail:.3f}, output {output:.3f}, current {best.current:.2f} uA")
-    assert 8.0 * tail * 0.8 >= 16.2 and 50 + 2.5 * output >= 59
-    assert best.current <= 10 * (1 + 2.75 + 3.75) + 1e-9
+    assert 8.0 * tail * 0.8 >= 15.45 and 50 + 2.5 * output >= 57
+    assert best.current <= 10 * (1 + 2.5 + 3.0) + 1e-9
 
 
 def toy_point(sizer, variables):
@@ -221,11 +221,11 @@ def toy_point(sizer, variables):
 
 
 class CappedToy(Toy):
-    """The toy with its unity-gain frequency held under 15.5 MHz, which meets the bare 15 MHz and not the margin."""
+    """The toy with its unity-gain frequency held under 15.3 MHz, which meets the bare 15 MHz and not the margin."""
 
     def predict(self, point, corner):
         figures = super().predict(point, corner)
-        figures["ugb"] = Figure(min(figures["ugb"].value, 15.5), "")
+        figures["ugb"] = Figure(min(figures["ugb"].value, 15.3), "")
         return figures
 
 
@@ -237,7 +237,7 @@ def test_refusal_on_the_margins_names_the_bare_current(monkeypatch):
 
     # ugb 15 at ss_125 needs tail / diode of 2.34, phase margin 55 needs output / diode of 2
     message = str(refusal.value)
-    assert ": 15.5 against 16.2 MHz" in message and "ugb at" in message
+    assert ": 15.3 against 15.45 MHz" in message and "ugb at" in message
     bare = float(message.split("bare limits are met at ")[1].split(" uA")[0])
     assert 10 * (1 + 2.34375 + 2) - 1e-6 <= bare <= 10 * (1 + 2.5 + 2.25) + 1e-6
 

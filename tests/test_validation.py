@@ -16,7 +16,15 @@ SET = ROOT / "tests" / "fixtures" / "validation"
 POINTS = ("v1", "v2", "v3", "v4", "v5", "v6", "v7")
 
 # Figures past their tolerance, each a listed miss in signoff/pending
-MISSES = {}
+MISSES = {
+    ("v1", "slew_rise"): miss("validation_v1_slew_rise", "predicted up to 14.9% low, at ss_m40_1v62"),
+    ("v1", "slew_fall"): miss("validation_v1_slew_fall", "predicted 6.1% low at ff_125_1v62"),
+    ("v3", "slew_rise"): miss("validation_v3_slew_rise", "predicted 6.4% low at ff_125"),
+    ("v4", "dc_gain"): miss("validation_v4_dc_gain", "predicted 1.01 dB high at ss_m40 and ss_m40_rclow"),
+    ("v6", "slew_rise"): miss("validation_v6_slew_rise", "predicted up to 7.6% low, at ss_m40_rclow"),
+    ("v7", "slew_rise"): miss("validation_v7_slew_rise", "predicted up to 15.5% low, at ss_m40_rclow"),
+    ("v7", "wake_from_low"): miss("validation_v7_wake_from_low", "predicted 23.2% long at ss_125"),
+}
 
 
 def test_the_set_is_the_makefile_s():

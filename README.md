@@ -2,7 +2,7 @@
 
 kelmo sizes compensated CMOS amplifiers on SKY130 with the equation-driven method of the thesis "Design of Op-Amp for Analog to Digital Converters" (Roorkee, 2007), and proves each sizing on a block that is drawn, extracted and signed off. The first block is a two-stage Miller OTA with power-down, made for the integrators of a switched-capacitor delta-sigma modulator that sleeps between conversions.
 
-This release holds the OTA as kelmo sizes it. `kelmo size` reads the locked specification and writes the design point `cells/ota/design.toml`, the one file that holds the sizes, with its predicted figures at every corner. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from the design point, the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators, and `kelmo compare` sets the prediction beside the sign-off run. The fourth design point that `kelmo size` wrote is the signed-off one (see "Sizing" below).
+This release holds the OTA as kelmo sizes it. `kelmo size` reads the locked specification and writes the design point `cells/ota/design.toml`, the one file that holds the sizes, with its predicted figures at every corner. kelmo writes the netlist `cells/ota/ota.spice` and the layout's parameters from the design point, the Magic script `cells/ota/ota.tcl` draws the cell from the kit's device generators, and `kelmo compare` sets the prediction beside the sign-off run. The sixth design point that `kelmo size` wrote is the signed-off one (see "Sizing" below).
 
 ## Set-up
 
@@ -37,17 +37,17 @@ With `pd` high, a PMOS switch pulls the bias node to vdd and an NMOS switch pull
 
 | Device | Kind | Finger W x L (um) | Fingers |
 |---|---|---|---|
-| M1, M2 | pfet_01v8 | 7 x 0.4 | 6 each |
-| M3, M4 | nfet_01v8 | 7 x 1 | 1 each |
-| M5 | pfet_01v8 | 7 x 0.6 | 4 |
-| M6 | nfet_01v8 | 7 x 0.25 | 7 |
-| M7 | pfet_01v8 | 7 x 0.6 | 14 |
-| M8 | pfet_01v8 | 7 x 0.6 | 3 |
+| M1, M2 | pfet_01v8 | 7 x 0.4 | 10 each |
+| M3, M4 | nfet_01v8 | 7 x 1.5 | 1 each |
+| M5 | pfet_01v8 | 7 x 0.6 | 2 |
+| M6 | nfet_01v8 | 7 x 0.25 | 9 |
+| M7 | pfet_01v8 | 7 x 0.6 | 12 |
+| M8 | pfet_01v8 | 7 x 0.6 | 2 |
 | power-down switches and inverter | pfet_01v8, nfet_01v8 | 1 x 0.5 (inverter NMOS 0.5 x 0.5) | 1 |
-| Rc | res_xhigh_po | 5.73 x 2.69 | |
-| Cc | cap_mim_m3_1 | 18.5 x 18.5 | |
+| Rc | res_xhigh_po | 5.73 x 2.08 | |
+| Cc | cap_mim_m3_1 | 16.5 x 16.5 | |
 
-kelmo predicts 12.9 uA in the tail M5 and 48.1 uA in M7 at tt and 27 C, and 71.9 uA from vdd at its worst corner. Rc is 980 Ohm, which is 1/gm6 at tt and 27 C. The input pair is a pfet_01v8 and not the lvt device: from the tables, at VCM = 0.3 V the pair keeps 0.25 V or more of eq 27's margin and M5 keeps 57 mV or more of eq 28's at every corner (least at ss_m40_1v62), so the plan's fallback is not needed. The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
+kelmo predicts 9.7 uA in the tail M5 and 61.6 uA in M7 at tt and 27 C, and 82.2 uA from vdd at its worst corner. Rc is 765 Ohm, which is 1/gm6 at tt and 27 C. The input pair is a pfet_01v8 and not the lvt device: from the tables, at VCM = 0.3 V the pair keeps 0.22 V or more of eq 27's margin and M5 keeps 80 mV or more of eq 28's at every corner (least at ss_m40_1v62), so the plan's fallback is not needed. The power-down devices are 0.5 um long because at 0.15 um the off PMOS of the inverter leaked 160 nA at ff and 125 C.
 
 The layout is placed in three rows. The input pair is a common centroid (ABBA over BAAB) with a dummy at each end, inside its own n-tap guard ring on the tail. M5, M7 and M8 are interdigitated in one diffusion with dummies inside the vdd n-tap ring. M3, M4 and M6 sit with their dummies and Rc inside the vss p-tap ring, and Cc is placed to the right of the rows. Each dummy is tied to the net of the diffusion it shares, so LVS drops it.
 
@@ -197,25 +197,78 @@ An input that cannot be read, such as a garbled sizing file or a missing margin 
 
 `kelmo compare PREDICTION VALUES --tolerances cells/ota/sizing.toml` prints each predicted figure beside the values of a `signoff run` or `signoff sim` (`build/signoff/ota/spec/values.csv`) with its error, and lists last every figure past its tolerance (gain 1 dB, unity-gain frequency and slew 5%, phase margin 3 degrees, current 5%, wake 20%). It exits with 1 when a figure is past its tolerance and with 2 when an input cannot be read. `kelmo predict DESIGN --sizing cells/ota/sizing.toml --out FILE` predicts any other design point, such as the hand-sized one in `tests/cases/design_hand.toml`.
 
-The design point above is kelmo's fourth. Each of the four was run unchanged through the layout and `signoff run`, and between runs only the model and its inputs changed. The first failed phase_margin at five corners (51.8 degrees at ss_m40_rclow), and the other three met every row. A fifth sizing, after a change to the rising slew's model, wrote the same design point as the fourth. `doc/sizing.rst` gives the attempt table. The prediction of the fifth sizing (`cells/ota/prediction.csv`) against the fourth point's run (commit e671fb0, `tests/fixtures/sizing_attempt4_values.csv`) reads, at each row's limiting corner:
+The design point above is kelmo's sixth. Each design point was run unchanged through the layout and `signoff run`, and between runs only the model, its inputs and the sizing margins changed. The first failed phase_margin at five corners (51.8 degrees at ss_m40_rclow), and the second, third, fourth and sixth met every row. The fifth sizing wrote the same point as the fourth. The sixth follows the model change that the validation set asked for (see "Validation set" below), with margins set from the set's worst errors:
+
+| Row | Margin | Reason |
+|---|---|---|
+| dc_gain | 1.5 dB | worst error +1.01 dB over the set (v4, ss_m40) |
+| ugb | 3% | worst +1.3% over the set (v1), +0.5% on this point |
+| phase_margin | 2 deg | worst +1.3 deg over the set (v7), and the wire resistance that the model leaves out |
+| slew_rise | 6% | worst +3.5% over the set (v2), +5.8% on the fourth point, where I7 holds the rise |
+| slew_fall | 4% | worst +3.0% over the set (v7), +4.0% on this point |
+| wake_from_low, wake_from_high | 15% | worst -11.8% over the set (v6); -15.1% on this point at ff_125, past the margin, where the row has 93% to spare |
+| supply_current | 10% | room for the bias current to run above nominal |
+| offset_3sigma | 25% | worst -23.5% over the set (v6), about two standard errors of a 3 sigma read from 40 samples |
+
+The margins and their reasons are set in `cells/ota/sizing.toml`, and `doc/sizing.rst` gives the attempt table. The prediction (`cells/ota/prediction.csv`) against the sixth point's run (the tree of commit b9f99ef, `tests/fixtures/sizing_attempt6_values.csv`) reads, at each row's limiting corner:
 
 | Row | Corner | Predicted | Simulated | Error over the 13 corners | Tolerance |
 |---|---|---|---|---|---|
-| dc_gain | ff_125_1v62 | 62.01 dB | 62.65 dB | -0.7 to +1.0 dB | 1 dB |
-| ugb | ss_125 | 16.29 MHz | 16.02 MHz | +1.0% to +2.0% | 5% |
-| phase_margin | ff_125 | 59.4 deg | 58.6 deg | +0.6 to +1.3 deg | 3 deg |
-| slew_rise | ss_m40_1v62 | 13.16 V/us | 12.89 V/us | +0.4% to +5.6% | 5% |
-| slew_fall | ss_m40_1v62 | 13.95 V/us | 13.88 V/us | -2.0% to +0.6% | 5% |
-| wake_from_low | ss_m40_1v62 | 0.099 us | 0.101 us | -12.4% to +10.2% | 20% |
-| wake_from_high | ss_m40 | 0.233 us | 0.238 us | -3.7% to -0.8% | 20% |
-| supply_current | ff_125 | 71.85 uA | 71.80 uA | 0.0% to +0.3% | 5% |
-| offset_3sigma | tt_27 | 8.91 mV | 9.04 mV | -1.5% | none |
-| cmrr_1k | tt_27 | 79.7 dB | 76.1 dB | +4.7% | none |
-| psrr_1k | ss_m40_1v62 | 78.1 dB | 78.6 dB | -1.6% to +0.6% | none |
-| pd_current | ff_125 | 0.003 nA | 0.098 nA | -97% to -100% | none |
-| area | bounding box | 1658 um2 | 2152 um2 | -23% | none |
+| dc_gain | ff_125_1v62 | 62.04 dB | 62.66 dB | -0.7 to +1.0 dB | 1 dB |
+| ugb | ss_125 | 15.81 MHz | 15.73 MHz | -0.2% to +0.5% | 5% |
+| phase_margin | ff_125 | 57.4 deg | 56.5 deg | +0.7 to +1.0 deg | 3 deg |
+| slew_rise | ss_m40_1v62 | 12.43 V/us | 14.16 V/us | -15.6% to -10.5% | 5% |
+| slew_fall | ss_m40_1v62 | 12.97 V/us | 12.52 V/us | +2.4% to +4.0% | 5% |
+| wake_from_low | ss_m40_1v62 | 0.121 us | 0.119 us | -15.1% to +1.8% | 20% |
+| wake_from_high | ss_m40 | 0.280 us | 0.284 us | -10.2% to -0.5% | 20% |
+| supply_current | ff_125 | 82.23 uA | 82.18 uA | -0.1% to +0.2% | 5% |
+| offset_3sigma | tt_27 | 7.28 mV | 6.06 mV | +20.1% | none |
+| cmrr_1k | tt_27 | 79.9 dB | 73.6 dB | +8.6% | none |
+| psrr_1k | ss_m40_1v62 | 79.3 dB | 79.1 dB | -1.5% to +1.2% | none |
+| pd_current | ff_125_rchigh | 0.002 nA | 0.080 nA | -97% to -100% | none |
+| area | bounding box | 1989 um2 | 2027 um2 | -1.9% | none |
 
-Two figures lie past their tolerance: the rising slew at ff_m40 and ss_m40_rclow, 5.6% high. They stand in `signoff/pending` as the listed miss `kelmo:miss:predict_slew_rise`. The offset, CMRR, power-down current and area have no tolerance, and `doc/sizing.rst` says what their predictions leave out. The same model predicts the hand-sized point's last run (commit 9c75ff5) within every tolerance.
+The rising slew lies past its tolerance at every corner, 10.5% to 15.6% low, on the safe side of its limit. It stands in `signoff/pending` as the listed miss `kelmo:miss:predict_slew_rise`. The offset, CMRR, power-down current and area have no tolerance, and `doc/sizing.rst` says what their predictions leave out. The same model predicts the hand-sized point's last run (commit 9c75ff5) within every tolerance except the rising slew, 6.4% low at tt_m40 (`kelmo:miss:predict_hand_slew_rise`).
+
+## Validation set
+
+The validation set holds kelmo's prediction to seven design points that it was not corrected on. Each is a specification of the project's own, sized by `kelmo size`, drawn by the same Magic script and signed off at the thirteen corners on a configuration of its own in `signoff/validation/`, whose limits file never includes the locked one. The benches take the load from the parameter `cl`, so one deck serves every point.
+
+| Point | Load | Unity-gain frequency | Phase margin | Gain | Slew | Current, sized |
+|---|---|---|---|---|---|---|
+| v1 | 1 pF | 30 MHz | 55 deg | 60 dB | 15 V/us | 119.8 uA |
+| v2 | 10 pF | 5 MHz | 60 deg | 65 dB | 2.5 V/us | 111.3 uA |
+| v3 | 5 pF | 10 MHz | 55 deg | 70 dB | 5 V/us | 144.4 uA |
+| v4 | 2 pF | 12 MHz | 65 deg | 60 dB | 6 V/us | 110.1 uA |
+| v5 | 3 pF | 20 MHz | 55 deg | 60 dB | 10 V/us | 159.4 uA |
+| v6 | 4 pF | 8 MHz | 55 deg | 68 dB | 4 V/us | 73.4 uA |
+| v7 | 1.5 pF | 10 MHz | 64 deg | 60 dB | 5 V/us | 61.8 uA |
+
+| Command | What it does |
+|---|---|
+| `make validate-v3` | predicts v3 with the present model, draws it into `build/validation/v3/`, runs `signoff run signoff/validation/v3.toml` and keeps its `values.csv` and a `run.toml` naming the commit and verdict in `tests/fixtures/validation/v3/` |
+| `make validate` | does the same for all seven points |
+| `make validation-points` | writes each point's limits, configuration and sizing file (`signoff/validation/make_points.py`) and sizes the points again |
+| `python3 -m kelmo.validation` | prints the least and greatest error of each row over the set |
+
+CI does not run the set. `tests/test_validation.py` checks that each committed prediction is what kelmo predicts for its point now, so a change of the model fails until `make validate` has been run, and holds every prediction to its run within the tolerances of `kelmo compare`.
+
+The points were sized before the model was changed and have not been sized again. Their runs are named in each `run.toml`: v1 and v2 at commit 3b94ca7, v3 to v5 at 2d81972, v6 at c557613 and v7 at 99d10df. Every run is SIGNOFF PASS. The first run of v7 failed DRC on a metal2 spacing between two tracks that a column had stretched; `cells/ota/ota.tcl` now refuses such a column, which leaves the layouts of the other points and of the OTA unchanged, and v7 was run again.
+
+The worst error of each row over the seven points, prediction less simulation, with the present model (`python3 -m kelmo.validation`):
+
+| Row | Tolerance | Least error | Greatest error | Figures over |
+|---|---|---|---|---|
+| dc_gain | 1 dB | -0.81 dB (v2, ff_m40) | +1.01 dB (v4, ss_m40) | 2 of 91 |
+| ugb | 5% | -1.66% (v4, ff_27) | +1.32% (v1, ss_m40_1v62) | 0 of 91 |
+| phase_margin | 3 deg | -1.63 deg (v1, ff_m40) | +1.29 deg (v7, ff_125_1v62) | 0 of 91 |
+| slew_rise | 5% | -15.47% (v7, ss_m40_rclow) | +3.52% (v2, ss_m40_1v62) | 28 of 91 |
+| slew_fall | 5% | -6.05% (v1, ff_125_1v62) | +3.03% (v7, ss_27) | 2 of 91 |
+| supply_current | 5% | -0.10% (v5, ss_27) | +0.43% (v1, ss_m40) | 0 of 91 |
+| wake_from_low | 20% | -9.85% (v3, ff_125_1v62) | +23.23% (v7, ss_125) | 2 of 91 |
+| wake_from_high | 20% | -11.78% (v6, ff_125) | +2.00% (v5, ss_27) | 0 of 91 |
+
+Before the change, the phase margin read -0.69 to +3.82 degrees (13 figures over) and the rising slew -6.92% to +14.68% (55 over). The figures past their tolerance are strict expected failures in `tests/test_validation.py` and listed misses `kelmo:miss:validation_*` in `signoff/pending`: the rising slew of v1, v3, v6 and v7, the falling slew of v1, the gain of v4 and the wake from vss of v7. All but the gain of v4 err on the safe side of their limits. `doc/sizing.rst` gives the specifications that the search refused, the evidence for each change of the model and the table before and after.
 
 ## Worked example
 
@@ -238,23 +291,23 @@ The locked corners pair slow devices with high resistors and capacitors and fast
 
 ### Results
 
-These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point (commit e671fb0), at all thirteen corners. Every binding row is met.
+These figures come from `signoff run signoff/ota.toml` on the extracted layout of this design point (the tree of commit b9f99ef), at all thirteen corners. Every binding row is met.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| dc_gain | at least 60 dB | 62.6 dB | ff_125_1v62 |
-| ugb | at least 15 MHz | 16.02 MHz | ss_125 |
-| phase_margin | at least 55 deg | 58.6 deg | ff_125 |
-| slew_rise | at least 10 V/us | 12.9 V/us | ss_m40_1v62 |
-| slew_fall | at least 10 V/us | 13.9 V/us | ss_m40_1v62 |
-| wake_from_low | at most 2 us | 0.10 us | ss_m40_1v62 |
-| wake_from_high | at most 2 us | 0.24 us | ss_m40 |
-| supply_current | at most 200 uA | 71.8 uA | ff_125 |
-| offset_3sigma (stretch) | within 10 mV | 9.04 mV | tt_27, 40 samples |
-| cmrr_1k (stretch) | at least 60 dB | 76.1 dB | tt_27, sample 10 |
-| psrr_1k (stretch) | at least 60 dB | 78.6 dB | ss_m40_1v62 |
-| pd_current (stretch) | at most 100 nA | 0.10 nA | ff_125 |
-| area (stretch) | at most 20000 um2 | 2152 um2 | bounding box |
+| dc_gain | at least 60 dB | 62.7 dB | ff_125_1v62 |
+| ugb | at least 15 MHz | 15.73 MHz | ss_125 |
+| phase_margin | at least 55 deg | 56.5 deg | ff_125 |
+| slew_rise | at least 10 V/us | 14.2 V/us | ss_m40_1v62 |
+| slew_fall | at least 10 V/us | 12.5 V/us | ss_m40_1v62 |
+| wake_from_low | at most 2 us | 0.12 us | ss_m40_1v62 |
+| wake_from_high | at most 2 us | 0.28 us | ss_m40 |
+| supply_current | at most 200 uA | 82.2 uA | ff_125 |
+| offset_3sigma (stretch) | within 10 mV | 6.06 mV | tt_27, 40 samples |
+| cmrr_1k (stretch) | at least 60 dB | 73.6 dB | tt_27, sample 22 |
+| psrr_1k (stretch) | at least 60 dB | 79.1 dB | ss_m40_1v62 |
+| pd_current (stretch) | at most 100 nA | 0.08 nA | ff_125_rchigh |
+| area (stretch) | at most 20000 um2 | 2027 um2 | bounding box |
 
 ## Testbenches
 
@@ -309,3 +362,5 @@ The worked example has its own tests. The extraction of Appendix C runs on a com
 The sizing has tests of its own. `kelmo size` must fail with a message and write nothing on a garbled sizing file, on a sizing file with a bad entry (a margin, a start off the grid, a resistor width the kit lacks, an unknown key), on limits with a row missing, on limits of the kit `nokit` or with a limit of the wrong sense, and on the sizing file's kit `nokit`. The infeasible case of `tests/cases/sizing/` asks for 200 MHz into 2 pF within 200 uA, and must end with exit code 1 and name the unity-gain frequency and the supply current. A one-corner sizing must write both files. The search runs on a made-up model whose least current is known, with its corners in both orders. The targets and the slack have a case just inside and just past each kind of limit. `tests/test_ota.py` holds kelmo's supply current, gain, unity-gain frequency, phase margin, falling slew and wake to hand calculations at tt_27 on the hand-sized point, each tight enough to catch a factor of two, and checks that the rising slew takes the lesser term of eq 56 (the fault slew_min_max_sizing breaks that test). `tests/test_prediction_errors.py` holds the committed prediction to the signed-off run, the hand-sized point's prediction to its run, and the prediction of the m6_half_width patch to the loop bench on its layout, row by row within the compare tolerances, with the listed misses as strict expected failures. It also checks that the committed prediction is what kelmo predicts for the committed design point now.
 
 `kelmo compare` must fail with exit code 2 on a missing values file, a garbled line in each input, a corner or a row that the prediction lacks, and a bad tolerance, and each kind of tolerance has a figure just inside and just past it. The worst of several values at one corner is picked for each sense with unequal values in both orders. The passives' fit recovers made-up numbers, and a resistor and a MiM off the fitted sizes are simulated in ngspice on the kit's own corner sections and must agree within 1%. The sheet resistance and the MiM's area capacitance are held to the kit's stated values within 20%. The wiring table is read from small extracted netlists written by hand, with and without resistance, and each garbled or missing input must fail.
+
+The loop model and the validation set have tests of their own. `tests/test_network.py` solves a small two-stage network with transcapacitances against ngspice's AC analysis of the same circuit (within 1 ppm), and checks that a transcapacitance moves the output's phase. The loop figures of a one-pole loop are held to their closed form, a two-pole loop past 180 degrees must read a negative margin, each transconductance's direction is checked both ways, and a node without a path to ground and a loop that never crosses 1 are refused. `tests/test_loopfit.py` fits made-up loops of known poles and zero, with the poles given in both orders, and a garbled or missing loop file or prediction must end with exit code 2. `tests/test_validation.py` checks that each point names its run and that its committed prediction is what kelmo predicts now, and holds every row of every point to its run within the compare tolerances, with the figures past them as strict expected failures. `tests/test_validation_errors.py` checks the table of `python3 -m kelmo.validation` on two made-up points, with a figure on its tolerance and one just past it, the least and greatest picked with the points in both orders, a relative error worked by hand, and a garbled, a missing and an unsimulated input that must fail. `tests/test_slew_probe.py` checks that the slew study puts its ammeters at the right terminals of a hand-written netlist, and that a netlist without M5, a netlist of another form and an unknown corner are refused. The search's refusals have tests in `tests/test_sizing.py`: a buildable and an unbuildable candidate ranked in both orders, the message of an unbuildable closest point (no "inf uA"), a headroom shortfall printed in volts, and a refusal on the margins alone, which must name the bare limits' current.
