@@ -403,8 +403,7 @@ bare limits were met at 61.7 uA and only the margins refused.
 
 ``make validate-NAME`` predicts the point with the present model, draws it into
 ``build/validation/NAME/``, runs the sign-off and keeps the run's ``values.csv`` with a
-``run.toml`` that names the commit and the verdict. ``make validate`` runs all seven (each
-takes about 25 minutes on two cores), and ``make validation-points`` sizes them again.
+``run.toml`` that names the commit and the verdict. ``make validate`` runs all seven (v7 took 9.5 minutes with ``JOBS=1``), and ``make validation-points`` sizes them again.
 ``python3 -m kelmo.validation`` prints the least and greatest error of each row over the set.
 
 Phase margin
@@ -536,9 +535,9 @@ miss ``kelmo:miss:predict_hand_slew_rise`` (``tests/test_prediction_errors.py``)
 Faults on the signed-off point
 ------------------------------
 
-The faults ran in ``signoff run`` at commit e671fb0. For m6_half_width, ``kelmo predict`` on
-the patched design point is held against ``signoff sim signoff/ota.toml loop`` on the patched
-and rebuilt layout of the same commit (``tests/fixtures/m6_half_width_loop_values.csv``).
+The faults ran in ``signoff run`` on the tree of commit b9f99ef. For m6_half_width, ``kelmo
+predict`` on the patched design point is held against ``signoff sim signoff/ota.toml loop`` on
+the patched and rebuilt layout of the same commit (``tests/fixtures/m6_half_width_loop_values.csv``).
 Every figure of the loop lies within its tolerance at every corner.
 
 .. list-table::
@@ -549,20 +548,20 @@ Every figure of the loop lies within its tolerance at every corner.
      - Simulated, least over the corners
      - Result
    * - m6_half_width
-     - 58.7 deg at ff_125
-     - 57.0 deg at ss_m40_rclow (intact 58.8 there)
+     - 56.6 deg at ss_m40_rclow
+     - 55.4 deg at ss_m40_rclow (intact 56.7 there)
      - missed, listed under ``ota:faults:m6_half_width``
    * - m6_half_width_gain
      - 61.6 dB at ff_125_1v62
-     - 62.2 dB at ff_125_1v62 (intact 62.6)
+     - 62.1 dB at ff_125_1v62 (intact 62.7)
      - missed, listed under ``ota:faults:m6_half_width_gain``
    * - rc_shorted
      - not predicted
-     - 53.6 deg at ss_m40_rclow
+     - 53.7 deg at ss_m40_rclow
      - caught
 
 rc_shorted was missed on the third design point (55.6 degrees at ss_m40_rclow) and is caught on
-the fourth.
+the fourth and the sixth.
 
 Left open
 ---------

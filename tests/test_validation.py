@@ -66,6 +66,6 @@ def cases():
             yield pytest.param(point, row, marks=marks, id=f"{point}-{row}")
 
 
-@pytest.mark.parametrize("point, row", cases())
+@pytest.mark.parametrize("point, row", list(cases()))
 def test_point_within_tolerance(point, row):
     assert over(SET / point / "prediction.csv", SET / point / "values.csv", row) == []

@@ -334,16 +334,16 @@ Each fault is a patch in `tests/faults/` that `signoff run` applies to a copy of
 
 | Fault | Patch | Must fail | Result |
 |---|---|---|---|
-| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 57.0 deg at ss_m40_rclow |
-| m6_half_width_gain | the same patch | spec:dc_gain | missed: 62.2 dB at ff_125_1v62 |
+| m6_half_width | W6 halved in the design point, netlist and layout rebuilt | spec:phase_margin | missed: 55.4 deg at ss_m40_rclow |
+| m6_half_width_gain | the same patch | spec:dc_gain | missed: 62.1 dB at ff_125_1v62 |
 | rc_open | the via that joins Rc to Cc left out | spec:phase_margin | caught |
 | rc_open_wake | the same patch | spec:wake_from_high | caught |
-| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | caught: 53.6 deg at ss_m40_rclow |
+| rc_shorted | metal2 over Rc from end to end | spec:phase_margin | caught: 53.7 deg at ss_m40_rclow |
 | mim_spacing | a second MiM plate 0.5 um from Cc | drc | caught |
 | slew_min_max | the slew rate of eq 56 in `kelmo.thesis` takes the greater term, not the lesser | the two slew tests of `tests/test_thesis.py`, one with each term limiting | caught: both fail |
 | slew_min_max_sizing | the same patch | the test in `tests/test_ota.py` that the sizing's rising slew takes the lesser term | caught |
 
-The results are those of `signoff run` at commit e671fb0. The two M6 faults are listed misses in `signoff/pending`, and the design is not weakened to catch them. M6 is seven fingers of 0.25 um, and halving their width costs 1.8 degrees at ss_m40_rclow and 0.5 dB at ff_125_1v62. kelmo predicted the patched design within its tolerances (58.7 degrees at ff_125 and 61.6 dB), so the miss was known before the run. rc_shorted is caught by 1.4 degrees at ss_m40_rclow, one of the project's corners. On the third design point it was missed by 0.6 degrees, and on the hand-sized point caught by 0.9 degrees. The guard-ring fault waits for the project's own guard-ring rule.
+The results are those of `signoff run` on the tree of commit b9f99ef. The two M6 faults are listed misses in `signoff/pending`, and the design is not weakened to catch them. M6 is nine fingers of 0.25 um, and halving their width costs 1.3 degrees at ss_m40_rclow and 0.6 dB at ff_125_1v62. kelmo predicted the patched design within its tolerances (56.6 degrees at ss_m40_rclow and 61.6 dB), so the miss was known before the run. rc_shorted is caught by 1.3 degrees at ss_m40_rclow, one of the project's corners. On the third design point it was missed by 0.6 degrees, and on the hand-sized point caught by 0.9 degrees. The guard-ring fault waits for the project's own guard-ring rule.
 
 ## Tests
 
