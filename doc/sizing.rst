@@ -406,6 +406,13 @@ bare limits were met at 61.7 uA and only the margins refused.
 ``run.toml`` that names the commit and the verdict. ``make validate`` runs all seven (v7 took 9.5 minutes with ``JOBS=1``), and ``make validation-points`` sizes them again.
 ``python3 -m kelmo.validation`` prints the least and greatest error of each row over the set.
 
+Each point's fixtures in ``tests/fixtures/validation/NAME/`` name the command that made them.
+``design.toml`` was written by ``kelmo size signoff/validation/NAME.sizing.toml`` and committed
+in 3b94ca7 (v1, v2), 2d81972 (v3 to v5) and c557613 (v6, v7). ``prediction.csv`` was written by
+``kelmo predict`` with the model of commit ef31481, and ``tests/test_validation.py`` fails
+whenever the present model predicts otherwise. ``values.csv`` comes from the run that
+``run.toml`` names by command, commit and verdict.
+
 Phase margin
 ~~~~~~~~~~~~
 
