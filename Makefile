@@ -5,13 +5,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DESIGN = cells/ota/design.toml
 
-.PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean validate validation-points
+.PHONY: all deps netlist layout signoff tables size gp1-report pelgrom-report test clean validate validation-points mc
 
 all: deps tables size netlist layout signoff
 
 # Install what is missing
 deps:
-	@$(PYTHON) -c "import kelmo.cli, numpy, pytest, sympy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	@$(PYTHON) -c "import kelmo.cli, matplotlib, numpy, pytest, sympy" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 	@for tool in ngspice magic netgen klayout signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
@@ -71,6 +71,14 @@ validate-%: tables
 	$(PYTHON) signoff/validation/record.py start $*
 	signoff run -j $(JOBS) signoff/validation/$*.toml | tee build/validation/$*/signoff.out
 	$(PYTHON) signoff/validation/record.py finish $* build/validation/$*/signoff.out
+
+# Run 300 mismatch samples of the offset, CMRR and integrator benches at tt_27, and write their report
+MC_SAMPLES = 300
+MC_COMMAND = signoff sim -j $(JOBS) signoff/ota.toml offset cmrr integrator --samples $(MC_SAMPLES) --corner tt_27 --out build/mc
+
+mc: netlist layout
+	$(MC_COMMAND)
+	$(PYTHON) -m kelmo.mc build/mc --samples $(MC_SAMPLES) --rst doc/mc.rst --png doc/mc.png --command "$(MC_COMMAND)"
 
 test: deps tables
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,400 @@
+The switched-capacitor integrator
+=================================
+
+The first integrator of the modulator is a single-ended switched-capacitor integrator built on
+the kelmo-sized OTA. The OTA's non-inverting input sits at VCM = 0.3 V and its output rests at
+VMID = 0.9 V. Cs = 0.5 pF samples the input on phase 1 and is discharged into Ci = 1 pF against
+the reference on phase 2, so each clock adds (Cs/Ci)(Vin - Vref) = 0.5 (Vin - Vref) to the
+output. Both capacitors are ``sky130_fd_pr__cap_mim_m3_1`` devices of 15.66 um by 15.66 um (Ci is
+two of them). The benches are ``benches/integrator.sp`` (steps), ``benches/integrator_wake.sp``
+(wake) and ``benches/swing.sp`` (output swing), and they run inside ``signoff run
+signoff/ota.toml`` at every corner on the extracted OTA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 22 38
+
+   * - Switch
+     - Connects
+     - Gate
+     - Cell
+   * - S1
+     - input to the left plate of Cs
+     - p1d
+     - ``switch_tg_in``
+   * - S2
+     - right plate of Cs to VCM
+     - p1
+     - ``switch_n``
+   * - S3
+     - reference to the left plate of Cs
+     - p2d
+     - ``switch_tg_ref``
+   * - S4
+     - right plate of Cs to the OTA's inverting input
+     - p2
+     - ``switch_n``
+
+S2 and S4 open first, on the undelayed phases, so the charge that S1 and S3 inject when they open
+later finds no path into Cs (bottom-plate sampling). The output also drives the sampling branch
+of the second integrator (a copy of S1 to S4 and a 0.5 pF Cs), which is the load this integrator
+sees in the modulator. Before the first clock, a precharge switch holds the inverting input at
+VCM and the output at VMID until 0.8 us, and ``pd`` falls at 1 us.
+
+Switches
+--------
+
+The switches are in ``cells/switches/switches.spice``, so the modulator can use the same cells.
+Every transistor is a low-VT device, because a standard-VT transmission gate of the size of
+``switch_tg_in`` reads 263 kOhm at 0.9 V at ss, -40 C and 1.62 V, where both of its devices are
+barely on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Cell
+     - Devices (W/L in um)
+     - Worst on-resistance
+   * - ``switch_n``
+     - nfet_01v8_lvt 2/0.15
+     - 693 Ohm at 0.3 V (ss, -40 C, 1.62 V)
+   * - ``switch_tg_in``
+     - nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 4/0.35
+     - 4.45 kOhm at 0.9 V, 978 Ohm at 0.5 V and 1.94 kOhm at 1.3 V (ss, -40 C, 1.62 V)
+   * - ``switch_tg_ref``
+     - nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35
+     - 2.06 kOhm at 0.9 V, 457 Ohm at 0.5 V and 925 Ohm at 1.3 V (ss, -40 C, 1.62 V)
+
+The resistances were read from a DC sweep with 1 mV across each switch, gates at the corner's
+supply, on the kit's models at ss, -40 C and 1.62 V, tt, 27 C and 1.8 V, and ff, 125 C and 1.62 V.
+The ss corner gives the highest value of each. The sizes come from settling. While sampling,
+Cs charges through S1 and S2 with a time constant of at most (4.45 k + 0.69 k) x 0.5 pF = 2.6 ns,
+and a phase holds for about 240 ns, so Cs settles to far below the allowed residual of 0.631 mV
+on a 0.8 V swing, which needs about 7 time constants. During integration the reference switch and
+S4 add at most 1.6 kOhm in series with Cs, a time constant of 0.8 ns, well inside the OTA's own
+settling. Larger switches would inject more charge for no gain in settling.
+
+Clocks
+------
+
+The two-phase clocks come from ``cells/clocks/clocks.spice``, built only of XSPICE digital models.
+A ``d_osc`` runs at 2 MHz. The enable ``en`` is taken on the clock's falling edge by a ``d_dff``,
+so the gated clock always starts and stops with a whole phase, and a cross-coupled pair of
+``d_nor`` gates makes the non-overlapping phases. Each phase has a delayed copy from a
+``d_buffer``, and ``dac_bridge`` drives all eight gate signals at vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Parameter
+     - Value
+     - Set by
+   * - Clock frequency ``fs``
+     - 2 MHz
+     - ``d_osc``
+   * - Non-overlap gap ``gap``
+     - 5 ns
+     - rise and fall delay of each ``d_nor``
+   * - Lag of the delayed phases ``lag``
+     - 5 ns
+     - rise and fall delay of each ``d_buffer``
+   * - Gate edge ``edge``
+     - 1 ns
+     - ``t_rise`` and ``t_fall`` of ``dac_bridge``
+
+With the clock stopped, phase 1 stays high and phase 2 low, so Cs tracks the input and Ci holds
+its charge. The gap is measured from a delayed phase falling through vdd/2 to the other phase
+rising through vdd/2, and the bench prints the least gap of the run (``gap_ns``) and the least lag
+(``lag_ns``). The row ``clock_gap`` asks for 2 ns, twice the gate edge. A clock generator whose
+phases overlap reads a negative gap and fails the row, and ``tests/test_integrator.py`` shows both.
+
+Steps
+-----
+
+The step bench runs 24 clocks: a staircase from 0.5 V to 1.3 V in 16 steps, then eight full-scale
+steps. The reference of each clock (0.5 V or 1.3 V) is the one that an ideal comparator would
+choose from the ideal output, so the output stays inside the loop's range. The sequence is
+written into both decks by ``python3 benches/sequence.py``, which you must run again after you
+change it.
+
+The output of each clock is read 5 ns before the next clock's phase 1 falls, once every switch of
+the clock has opened and injected its charge. Reading it at the end of phase 2 put about 2 mV of
+turn-off charge into the next step. Each step, the difference of two such readings, is compared
+with 0.5 (Vin - Vref), with Vin read when S1 opens and Vref when phase 2 ends. The post
+``python3 -m kelmo.integrator steps`` prints these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Figure
+     - Meaning
+   * - ``step_error_mv``
+     - largest magnitude of a step's error over the 24 clocks
+   * - ``residual_mv``
+     - largest error left after a least-squares fit of a gain error and a constant to the
+       step errors
+   * - ``final_error_mv``
+     - the output after the last clock less the ideal output, the sum of the step errors
+   * - ``gap_ns``, ``lag_ns``
+     - least non-overlap gap and least lag of the delayed phases
+
+The residual fit removes a gain and a constant only. A leak left in the residual makes that
+figure larger, so the check is stricter than the budget below, which also lets a leak be
+fitted. The settled output's error is printed without a row, because a gain error adds up over
+the clocks without harm to the loop.
+
+Wake
+----
+
+The wake bench holds the precharge with ``pd`` high and the clocks stopped, releases ``pd`` at
+1 us and starts the clocks 0.5 us later. The 0.5 us delay is the stated start of the clocks after
+``pd``, and it leaves the bias 0.5 us of the modulator's 2 us wake. The input is held at 1.1 V for
+8 clocks, so the reference alternates. ``python3 -m kelmo.integrator wake`` prints ``wake_us``,
+the time from the release of ``pd`` to the end of phase 2 of the first clock from which every
+step is within the allowed step error (the row ``integrator_step_error``). The time comes from the
+steps and never from the output's level, which the precharge already sets. A late start reads
+late. On a behavioural OTA in ``tests/test_integrator.py``, clocks started 20 us after the release
+read 20.255 us, and a run whose last step is still wrong reads the whole run's length. The earliest possible figure is
+0.755 us, the end of the first clock.
+
+On wake, the output moves from VMID to about 0.80 V (0.796 V at tt_27, 0.786 V at ss_m40_1v62 and
+0.805 V at ff_125) before the first clock, from the run listed under Results. When the tail
+current comes on, the inversion charge of the input device on the inverting input is drawn from
+Ci. The steps are unharmed, but the modulator's integrators start about 0.1 V below VMID.
+
+Output swing
+------------
+
+The swing bench holds the inverting input at VCM and servos the non-inverting input so that the
+output sits on a target. The target is swept from 0.2 V to 1.6 V in 10 mV steps at DC, and the
+open-loop gain is the output's change over the differential input's change, both differentiated
+centrally along the sweep. ``python3 -m kelmo.swing`` prints the least and greatest output of the range around 0.9 V
+over which the gain stays at 60 dB or more (``swing_low_v``, ``swing_high_v``), and the gain at
+0.9 V (``gain_mid_db``). A range that reaches the end of the sweep reads 0.2 V or 1.6 V.
+
+The rows ``swing_low`` and ``swing_high`` hold the range against the needed range of 0.305 V to
+1.496 V, from the ideal loop (see Output range below). The low side is met at every corner. The
+high side is not met at the two corners at 1.62 V. kelmo sized M7 to stay saturated up to
+vdd - 0.3 V (``out_headroom = 0.3`` in ``cells/ota/sizing.toml``), which is 1.32 V at 1.62 V, and
+at 1.42 V the OTA still has more than 60 dB. Holding 1.496 V at 1.62 V leaves M7 about 0.12 V,
+so its VDSsat would need to fall to about 0.07 V and the gain at 125 C to rise. That is a resize
+of the output stage, and the row stays open in ``signoff/pending`` until it is done.
+
+Results
+-------
+
+These figures come from ``signoff sim -j 7 signoff/ota.toml integrator integrator_wake swing
+--samples 0`` on the extracted layout of commit 1420525, whose OTA is the one signed off since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 30 28
+
+   * - Row
+     - Limit
+     - Worst over 13 corners
+     - Range
+   * - ``integrator_step_error``
+     - 20 mV at most
+     - 1.319 mV (ff_125)
+     - 0.435 to 1.319 mV
+   * - ``integrator_residual``
+     - 0.631 mV at most
+     - 0.168 mV (ss_m40_rclow)
+     - 0.092 to 0.168 mV
+   * - ``clock_gap``
+     - 2 ns at least
+     - 5.000 ns
+     - 5.000 ns at every corner
+   * - ``integrator_wake``
+     - 1.5 us at most
+     - 0.755 us
+     - 0.755 us at every corner
+   * - ``swing_low``
+     - 0.305 V at most
+     - 0.21 V (ff_125)
+     - 0.20 to 0.21 V
+   * - ``swing_high``
+     - 1.496 V at least
+     - 1.42 V (ff_125_1v62), unmet
+     - 1.42 to 1.60 V, 1.48 V at ss_m40_1v62
+
+The settled output's error runs from -3.4 mV (ss_m40_1v62) to -18.7 mV (ff_125). The gain at
+0.9 V runs from 66.2 dB (ff_125_1v62) to 70.4 dB (ss_m40). The mismatch rows
+(``integrator_step_error_mismatch`` and ``integrator_residual_mismatch``) run 40 samples at tt_27
+in ``signoff run``, and ``make mc`` runs 300 (see Mismatch in depth).
+
+Allowed step error
+------------------
+
+An error in the first integrator's step enters the loop beside the input and is not shaped, so
+the first integrator sets most of what the modulator can lose. Its budget comes from an ideal model
+of the loop in volts, to which one kind of error at a time is added on the first integrator's
+step. You get every figure of this page from one command, which runs in about 7 s on one core::
+
+    python3 -m kelmo.deltasigma
+
+It prints the loss of each kind at each size as a table, then the results as ``name = value``
+lines. The model is clocked with these settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Loop
+     - second order, 1 bit, single ended, Boser-Wooley form, clocked at 2 MHz
+   * - Integrator gains Cs/Ci
+     - 0.5 and 0.5
+   * - Levels
+     - VMID = 0.9 V, VREFP = 1.3 V, VREFN = 0.5 V
+   * - Comparator
+     - v = VREFP when y2 is above VMID, else VREFN
+   * - Updates each clock
+     - y1 gains 0.5 (u - v) plus the error, and y2 gains 0.5 (y1 - v) from the old y1
+   * - Start
+     - both integrators at VMID, as precharged
+   * - Input
+     - sine of 0.2 V (-6 dBFS) about VMID, coherent at the signal bin
+   * - Record
+     - 2048 bits after a lead-in of ``start`` clocks
+   * - Spectrum
+     - periodic Hann window on the bits as +1 and -1, power per bin of the FFT
+   * - Band
+     - OSR 64, so bins up to 16
+   * - Signal and noise
+     - signal in the bin and its two neighbours, noise in bins 3 to 16 without them
+   * - Cases
+     - bins 5, 7, 11 and 13, each with starts 0, 64, and so on up to 960 (64 cases)
+
+Bins 0 to 2 hold DC and its leakage through the window. An offset of the first integrator acts
+as a DC input, which does no harm there. A signal bin must be prime and its three bins must lie
+within bins 3 to 16, so 5, 7, 11 and 13 are the only ones, and the measurement refuses any
+other.
+
+The modulator's SQNR row is locked at 60 dB, 6 dB under the ideal loop. The first integrator may
+take half of that margin, 3 dB, and the other half is left for the second integrator, the
+comparator, the DAC and the sampling noise. A single case is no measure of a small error, because
+the loop's noise pattern is chaotic and one bin and start moves by several dB with any small change
+of the loop. Every loss is therefore taken from the pooled SQNR of all 64 cases, the summed signal
+power over the summed noise power. Below 0.4 mV, where no kind has an effect yet, the pooled
+losses still scatter by up to 0.8 dB either way.
+
+Each kind is scaled so that its largest error over the steps of its own run, all cases and
+lead-ins included, equals the size e. The scale is found by repeated runs to within 1 %. In the
+table, s = 0.5 (u - v) is the ideal step, and s_max and y_max are the run's largest magnitudes of
+s and of y1 - VMID. A kind overloads the loop when an integrator reaches a supply rail (0 or
+1.8 V) before its error reaches the size, and an overload counts as a loss beyond the share. The
+sizes run from 0.1 mV to 100 mV at ten to a decade, and "none" means no size up to 100 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 12 24 18
+
+   * - Kind
+     - Error added to the step
+     - Group
+     - Loses over 3 dB from
+     - Overloads from
+   * - Gain
+     - +-e s / s_max
+     - linear
+     - 100 mV (+), none (-)
+     - 100 mV (+)
+   * - Constant
+     - +-e
+     - linear
+     - 50.1 mV
+     - 79.4 mV (+), 63.1 mV (-)
+   * - Leak
+     - -e (y1 - VMID) / y_max
+     - linear
+     - 25.1 mV
+     - none
+   * - Square of the step
+     - +-e (s / s_max)^2
+     - nonlinear
+     - 1 mV (+), 0.794 mV (-)
+     - none
+   * - Cube of the step
+     - +-e (s / s_max)^3
+     - nonlinear
+     - 5.01 mV (+), 3.16 mV (-)
+     - none
+   * - Square of the level
+     - +-e ((y1 - VMID) / y_max)^2
+     - nonlinear
+     - 0.794 mV
+     - 100 mV (+)
+
+The allowed error of a group is the largest size at which every kind of the group, at that size
+and at every size below it, loses 3 dB or less. The command stops with an error if the ideal loop
+less 3 dB falls under the row of 60 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Result
+     - Value
+     - Next size and its worst loss
+   * - Ideal pooled SQNR (``ideal_sqnr_db``)
+     - 69.72 dB
+     -
+   * - Allowed step error, linear kinds (``allowed_step_error_mv``)
+     - 20 mV
+     - 25.1 mV, 3.60 dB (leak)
+   * - Allowed residual, nonlinear kinds (``allowed_residual_mv``)
+     - 0.631 mV
+     - 0.794 mV, 3.53 dB (negative square of the level)
+
+The loop takes a gain error of the first integrator with little loss, because a 1-bit comparator
+has no fixed gain. The leak sets the linear limit. At 20 mV the first integrator stays within
+0.534 V of VMID, so the leak takes about 3.7 % of the output's distance from VMID each clock.
+The nonlinear kinds cost far more, because a product of two of the loop's signals mixes the
+shaped noise above the band down into it. When you measure the first integrator, fit its step
+error with a gain, a constant and a leak. Each fitted term must stay within 20 mV at its largest,
+and what the fit leaves within 0.631 mV.
+
+The model leaves out several things, and the other half of the margin must cover them. It has no
+thermal noise, so the sampling noise of Cs is sized by hand. The second integrator is ideal, and
+so are the comparator (no offset, hysteresis or delay) and the DAC's references. The budget was
+found one kind at a time, so it says nothing about kinds that add.
+
+Output range
+------------
+
+Each OTA must keep its gain over the range its integrator swings through, with a margin of 50 mV
+on each side. The ranges are the least and greatest outputs of the ideal loop over the same 64
+cases, from the precharge at VMID through each lead-in and record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 40
+
+   * - Integrator
+     - Least (V)
+     - Greatest (V)
+     - Range with the margin (V)
+   * - First (``integrator1_low_v``, ``integrator1_high_v``)
+     - 0.355
+     - 1.446
+     - 0.305 to 1.496
+   * - Second (``integrator2_low_v``, ``integrator2_high_v``)
+     - 0.488
+     - 1.319
+     - 0.438 to 1.369
+   * - Needed (``needed_low_v``, ``needed_high_v``)
+     -
+     -
+     - 0.305 to 1.496
+
+The first integrator swings wider than the second at both ends, so it sets the needed range. An
+error within the budget spends most of the margin. With each linear kind at 20 mV the first
+integrator reaches 0.309 V (negative constant) and 1.490 V (positive constant), 4 mV and 6 mV
+inside the needed range, and the command prints these ranges for every kind at its group's limit.
+The nonlinear kinds at 0.631 mV move the first integrator's range by 5 mV or less.

@@ -323,10 +323,34 @@ The benches are plain ngspice decks in `benches/`. Each prints `name = number` l
 | cmrr | cmrr_db | follower with one 1 kHz source on both inputs, so the output reads Acm/Ad |
 | psrr | psrr_db | follower with 1 kHz on vdd |
 | pd | idd_na | `pd` high, bias source off |
+| integrator | step_error_mv, residual_mv, final_error_mv, gap_ns, lag_ns | switched-capacitor integrator (Cs = 0.5 pF, Ci = 1 pF, fs = 2 MHz) with transistor switches and XSPICE clocks, 24 clocks of a staircase and full-scale steps |
+| integrator_wake | wake_us | the same integrator held by `pd` with Ci precharged, clocks 0.5 us after `pd` falls, 8 clocks |
+| swing | swing_low_v, swing_high_v, gain_mid_db | DC sweep of the output from 0.2 V to 1.6 V through a servo on the non-inverting input |
 
 The loop bench combines a series-voltage and a shunt-current injection (Middlebrook's double injection), which keeps the real loading of the follower. It unwraps the phase from 10 Hz and prints the margin signed, so an unstable loop reads a negative margin and fails. The wake bench prints the whole simulated length when the output never settles or never reaches the follower's level, which fails the row.
 
 A bench gives every node a 1 TOhm path to ground (`.option rshunt`), so that a node left floating by a layout fault still has an operating point and the bench reads a figure instead of voiding the run. The pd bench has no such path, since it would add to the leakage it measures.
+
+## The switched-capacitor integrator
+
+The integrator benches put the OTA in the first integrator of the modulator. The switches are the project's own cells in `cells/switches/switches.spice` (low-VT NMOS switches at VCM, transmission gates where the input and references swing), and the two-phase non-overlapping clocks with their delayed phases are XSPICE digital models in `cells/clocks/clocks.spice` (5 ns gap, 5 ns lag, 1 ns gate edge). `doc/integrator.rst` describes the circuit, the switch sizes, the clocks, what each post prints and how the rows' limits were derived from an ideal second-order loop (`python3 -m kelmo.deltasigma`).
+
+Its rows are the project's own, in `signoff/ota.toml`. These figures come from `signoff sim -j 7 signoff/ota.toml integrator integrator_wake swing --samples 0` on the extracted layout of commit 1420525, at all thirteen corners.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| integrator_step_error | at most 20 mV | 1.32 mV | ff_125 |
+| integrator_residual | at most 0.631 mV | 0.168 mV | ss_m40_rclow |
+| clock_gap | at least 2 ns | 5.00 ns | every corner |
+| integrator_wake | at most 1.5 us | 0.755 us | every corner (the first clock) |
+| swing_low | at most 0.305 V | 0.21 V | ff_125 |
+| swing_high | at least 1.496 V | 1.42 V, unmet | ff_125_1v62 |
+
+swing_high is not met at the two corners at 1.62 V (1.42 V at ff_125_1v62, 1.48 V at ss_m40_1v62), because kelmo sized the output stage to stay saturated only up to vdd - 0.3 V. It stands in `signoff/pending` as `ota:spec:swing_high` until the output stage is sized again. `integrator_step_error_mismatch` and `integrator_residual_mismatch` hold the same limits over 40 mismatch samples at tt_27.
+
+### Mismatch in depth
+
+`make mc` runs 300 mismatch samples of the offset, CMRR and integrator benches at tt_27 with `signoff sim ... --samples 300` into `build/mc`, and `python3 -m kelmo.mc` writes `doc/mc.rst` (mean, sigma, 3 sigma bounds and worst sample of each figure, with the command and commit) and the histograms `doc/mc.png`. CI keeps the 40 samples of `signoff run`. Set `JOBS` to the cores you can spare, for example `make mc JOBS=6`.
 
 ## Planted faults
 
@@ -364,3 +388,5 @@ The sizing has tests of its own. `kelmo size` must fail with a message and write
 `kelmo compare` must fail with exit code 2 on a missing values file, a garbled line in each input, a corner or a row that the prediction lacks, and a bad tolerance, and each kind of tolerance has a figure just inside and just past it. The worst of several values at one corner is picked for each sense with unequal values in both orders. The passives' fit recovers made-up numbers, and a resistor and a MiM off the fitted sizes are simulated in ngspice on the kit's own corner sections and must agree within 1%. The sheet resistance and the MiM's area capacitance are held to the kit's stated values within 20%. The wiring table is read from small extracted netlists written by hand, with and without resistance, and each garbled or missing input must fail.
 
 The loop model and the validation set have tests of their own. `tests/test_network.py` solves a small two-stage network with transcapacitances against ngspice's AC analysis of the same circuit (within 1 ppm), and checks that a transcapacitance moves the output's phase. The loop figures of a one-pole loop are held to their closed form, a two-pole loop past 180 degrees must read a negative margin, each transconductance's direction is checked both ways, and a node without a path to ground and a loop that never crosses 1 are refused. `tests/test_loopfit.py` fits made-up loops of known poles and zero, with the poles given in both orders, and a garbled or missing loop file or prediction must end with exit code 2. `tests/test_validation.py` checks that each point names its run and that its committed prediction is what kelmo predicts now, and holds every row of every point to its run within the compare tolerances, with the figures past them as strict expected failures. `tests/test_validation_errors.py` checks the table of `python3 -m kelmo.validation` on two made-up points, with a figure on its tolerance and one just past it, the least and greatest picked with the points in both orders, a relative error worked by hand, and a garbled, a missing and an unsimulated input that must fail. `tests/test_slew_probe.py` checks that the slew study puts its ammeters at the right terminals of a hand-written netlist, and that a netlist without M5, a netlist of another form and an unknown corner are refused. The search's refusals have tests in `tests/test_sizing.py`: a buildable and an unbuildable candidate ranked in both orders, the message of an unbuildable closest point (no "inf uA"), a headroom shortfall printed in volts, and a refusal on the margins alone, which must name the bare limits' current.
+
+The integrator benches have tests of their own in `tests/test_integrator.py`, run on a behavioural OTA of finite gain A with ideal switches and the real clock cells. The step errors and the settled output's error must match a finite-gain integrator worked in the test (a step of (Cs/Ci)/(1 + (1 + Cs/Ci)/A) of the input and a leak of the held charge) within 0.05 mV and 0.1 mV, and the readings for 2A and for Cs and Ci swapped must differ from the bench's by more than 1 mV and 100 mV. The wake bench must read the clocks' start plus one clock when they start 2 us and 20 us after the release, with the two runs in both orders in one folder, and at least 1.2 us for an OTA that floats 1.2 us past the release. The clocks alone must give their stated gaps of 5 ns and 8 ns, and a clock cell whose phases overlap must read a negative gap below the row. The gap, step error and worst-sample picks run on made-up waveforms with unequal values in both orders, the wake time has a case on the allowed error and one just past it, and a missing, garbled or short waveform file must fail. `tests/test_swing.py` holds the swing post to a behavioural OTA whose gain falls off at known output levels, and `tests/test_deltasigma.py` holds the ideal loop to a plain loop written in the test, its SQNR to hand sums, and the rows of `signoff/ota.toml` to the numbers `python3 -m kelmo.deltasigma` prints. `tests/test_mc.py` holds the mismatch report's mean and sigma to a hand calculation and its 3 sigma bounds to the ones `signoff sim` printed for the same three offset samples, and a run with a sample missing, garbled or not finite must fail.
