@@ -8,6 +8,16 @@ ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
+def printed(text, lower=False):
+    """The figures of every 'name = number' line of an output."""
+    figures = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            figures[match[1].lower() if lower else match[1]] = float(match[2])
+    return figures
+
+
 def run_deck(folder, deck, expected):
     """Run one ngspice deck on one thread in a folder and return its printed figures, which must hold expected."""
     folder = Path(folder)
@@ -16,11 +26,7 @@ def run_deck(folder, deck, expected):
     done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*failed!)", done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
+    figures = printed(done.stdout)
     missing = set(expected) - set(figures)
     if missing:
         raise RuntimeError(f"ngspice printed no {', '.join(sorted(missing))}")
@@ -41,9 +47,4 @@ def run_bench(bench, cell, folder, parameters=None, temperature=27):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*failed!)", done.stdout + done.stderr):
         raise RuntimeError(f"ngspice failed on {bench}:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    figures = {}
-    for line in done.stdout.split("\n"):
-        match = VALUE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return figures
+    return printed(done.stdout, lower=True)

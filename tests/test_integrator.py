@@ -11,13 +11,12 @@ import numpy as np
 import pytest
 
 from kelmo import integrator
-from spice import ROOT
+from spice import ROOT, printed
 
 SWITCHES = ROOT / "tests" / "cases" / "ideal_switches.spice"
 FINITE_GAIN = ROOT / "tests" / "cases" / "finite_gain_ota.spice"
 OVERLAP = ROOT / "tests" / "cases" / "clocks_overlap.spice"
 CLOCKS = ROOT / "cells" / "clocks" / "clocks.spice"
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 RATIO = 0.5
 
 
@@ -42,12 +41,7 @@ def run(bench, folder, parameters, cells=(FINITE_GAIN, SWITCHES, CLOCKS), extra=
     print(post.stdout)
     if post.returncode != 0:
         raise RuntimeError(f"post failed: {post.stderr}")
-    figures = {}
-    for line in post.stdout.splitlines():
-        match = VALUE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    return printed(post.stdout)
 
 
 def hand_errors(folder, gain, rest, ratio=RATIO):
