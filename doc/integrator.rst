@@ -161,7 +161,8 @@ read 20.255 us, and a run whose last step is still wrong reads the whole run's l
 0.755 us, the end of the first clock.
 
 On wake, the output moves from VMID to about 0.80 V (0.796 V at tt_27, 0.786 V at ss_m40_1v62 and
-0.805 V at ff_125) before the first clock, from the run listed under Results. When the tail
+0.805 V at ff_125) before the first clock, read from the wake bench's waveforms of the
+``signoff sim`` run named under Results. When the tail
 current comes on, the inversion charge of the input device on the inverting input is drawn from
 Ci. The steps are unharmed, but the modulator's integrators start about 0.1 V below VMID.
 
@@ -183,11 +184,21 @@ at 1.42 V the OTA still has more than 60 dB. Holding 1.496 V at 1.62 V leaves M7
 so its VDSsat would need to fall to about 0.07 V and the gain at 125 C to rise. That is a resize
 of the output stage, and the row stays open in ``signoff/pending`` until it is done.
 
+A first attempt asked kelmo for it. ``kelmo size`` on a copy of ``cells/ota/sizing.toml`` with
+``out_headroom = 0.124`` (1.496 V at 1.62 V, and 1.676 V at 1.8 V, since the key is a headroom
+below each corner's vdd) found no design point on the finger grid, with or without the rows'
+margins. Its closest point, at 75.2 uA, leaves M7 0.002 V to 0.004 V under VDSsat at ss_125,
+ff_125 and ff_125_1v62, about 0.05 V short of the 0.05 V margin of eq 30, and 0.017 V short at the
+three corners at -40 C. Asking for 1.496 V as an absolute output level would spare the corners at
+1.8 V, but ff_125_1v62 would still fall short. This is one recorded attempt. A second would size the
+output stage with M7 in weak inversion on a finer finger grid, and a third would look at an
+output stage of another form.
+
 Results
 -------
 
-These figures come from ``signoff sim -j 7 signoff/ota.toml integrator integrator_wake swing
---samples 0`` on the extracted layout of commit 1420525, whose OTA is the one signed off since.
+These figures come from ``signoff run signoff/ota.toml`` in ``.ci/run`` on a clean clone of
+commit 190e8c9, on the extracted layout at all thirteen corners.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +214,16 @@ These figures come from ``signoff sim -j 7 signoff/ota.toml integrator integrato
      - 0.435 to 1.319 mV
    * - ``integrator_residual``
      - 0.631 mV at most
-     - 0.168 mV (ss_m40_rclow)
-     - 0.092 to 0.168 mV
+     - 0.167 mV (ss_m40_rclow)
+     - 0.092 to 0.167 mV
+   * - ``integrator_step_error_mismatch``
+     - 20 mV at most
+     - 3.26 mV (tt_27, sample 39)
+     - 0.22 to 3.26 mV over 40 samples
+   * - ``integrator_residual_mismatch``
+     - 0.631 mV at most
+     - 0.165 mV (tt_27, sample 27)
+     - 0.075 to 0.165 mV over 40 samples
    * - ``clock_gap``
      - 2 ns at least
      - 5.000 ns
@@ -222,10 +241,13 @@ These figures come from ``signoff sim -j 7 signoff/ota.toml integrator integrato
      - 1.42 V (ff_125_1v62), unmet
      - 1.42 to 1.60 V, 1.48 V at ss_m40_1v62
 
-The settled output's error runs from -3.4 mV (ss_m40_1v62) to -18.7 mV (ff_125). The gain at
-0.9 V runs from 66.2 dB (ff_125_1v62) to 70.4 dB (ss_m40). The mismatch rows
-(``integrator_step_error_mismatch`` and ``integrator_residual_mismatch``) run 40 samples at tt_27
-in ``signoff run``, and ``make mc`` runs 300 (see Mismatch in depth).
+The mismatch rows run 40 samples at tt_27, and ``make mc`` runs 300 (see Mismatch in depth). The
+OTA's offset moves the virtual ground, which adds about half the offset to every step as a
+constant error, so the samples' step errors spread wider than the corners'. The settled output's
+error and the gain at 0.9 V have no row. From ``signoff sim -j 7 signoff/ota.toml integrator
+integrator_wake swing --samples 0`` on the layout of commit 1420525 (the same OTA), the settled
+output's error runs from -3.4 mV (ss_m40_1v62) to -18.7 mV (ff_125), and the gain at 0.9 V from
+66.2 dB (ff_125_1v62) to 70.4 dB (ss_m40). The on-wake shift under Wake comes from the same run.
 
 Allowed step error
 ------------------

@@ -335,18 +335,20 @@ A bench gives every node a 1 TOhm path to ground (`.option rshunt`), so that a n
 
 The integrator benches put the OTA in the first integrator of the modulator. The switches are the project's own cells in `cells/switches/switches.spice` (low-VT NMOS switches at VCM, transmission gates where the input and references swing), and the two-phase non-overlapping clocks with their delayed phases are XSPICE digital models in `cells/clocks/clocks.spice` (5 ns gap, 5 ns lag, 1 ns gate edge). `doc/integrator.rst` describes the circuit, the switch sizes, the clocks, what each post prints and how the rows' limits were derived from an ideal second-order loop (`python3 -m kelmo.deltasigma`).
 
-Its rows are the project's own, in `signoff/ota.toml`. These figures come from `signoff sim -j 7 signoff/ota.toml integrator integrator_wake swing --samples 0` on the extracted layout of commit 1420525, at all thirteen corners.
+Its rows are the project's own, in `signoff/ota.toml`. These figures come from `signoff run signoff/ota.toml` in `.ci/run` on a clean clone of commit 190e8c9, on the extracted layout at all thirteen corners.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
 | integrator_step_error | at most 20 mV | 1.32 mV | ff_125 |
-| integrator_residual | at most 0.631 mV | 0.168 mV | ss_m40_rclow |
+| integrator_residual | at most 0.631 mV | 0.167 mV | ss_m40_rclow |
+| integrator_step_error_mismatch | at most 20 mV | 3.26 mV | tt_27, sample 39 of 40 |
+| integrator_residual_mismatch | at most 0.631 mV | 0.165 mV | tt_27, sample 27 of 40 |
 | clock_gap | at least 2 ns | 5.00 ns | every corner |
 | integrator_wake | at most 1.5 us | 0.755 us | every corner (the first clock) |
 | swing_low | at most 0.305 V | 0.21 V | ff_125 |
 | swing_high | at least 1.496 V | 1.42 V, unmet | ff_125_1v62 |
 
-swing_high is not met at the two corners at 1.62 V (1.42 V at ff_125_1v62, 1.48 V at ss_m40_1v62), because kelmo sized the output stage to stay saturated only up to vdd - 0.3 V. It stands in `signoff/pending` as `ota:spec:swing_high` until the output stage is sized again. `integrator_step_error_mismatch` and `integrator_residual_mismatch` hold the same limits over 40 mismatch samples at tt_27.
+swing_high is not met at the two corners at 1.62 V (1.42 V at ff_125_1v62, 1.48 V at ss_m40_1v62), because kelmo sized the output stage to stay saturated only up to vdd - 0.3 V. It stands in `signoff/pending` as `ota:spec:swing_high` until the output stage is sized again.
 
 ### Mismatch in depth
 
