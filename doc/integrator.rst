@@ -37,8 +37,8 @@ signoff/ota.toml`` at every corner on the extracted OTA.
 
 S2 and S4 open first, on the undelayed phases, so the charge that S1 and S3 inject when they open
 later finds no path into Cs (bottom-plate sampling). The output also drives the sampling branch
-of the second integrator (a copy of S1 to S4 and a 0.5 pF Cs), which is the load this integrator
-sees in the modulator. Before the first clock, a precharge switch holds the inverting input at
+of the second integrator (copies of S1 to S3, a switch to VCM in place of S4 and a 0.5 pF Cs),
+which is the load this integrator sees in the modulator. Before the first clock, a precharge switch holds the inverting input at
 VCM and the output at VMID until 0.8 us, and ``pd`` falls at 1 us.
 
 Switches
@@ -46,7 +46,7 @@ Switches
 
 The switches are in ``cells/switches/switches.spice``, so the modulator can use the same cells.
 Every transistor is a low-VT device, because a standard-VT transmission gate of the size of
-``switch_tg_in`` reads 263 kOhm at 0.9 V at ss, -40 C and 1.62 V, where both of its devices are
+``switch_tg_in`` reads 2.37 MOhm at 0.9 V at ss, -40 C and 1.62 V, where both of its devices are
 barely on.
 
 .. list-table::
@@ -55,25 +55,26 @@ barely on.
 
    * - Cell
      - Devices (W/L in um)
-     - Worst on-resistance
+     - On-resistance at ss, -40 C, 1.62 V
    * - ``switch_n``
      - nfet_01v8_lvt 2/0.15
-     - 693 Ohm at 0.3 V (ss, -40 C, 1.62 V)
+     - 563 Ohm at 0.3 V
    * - ``switch_tg_in``
      - nfet_01v8_lvt 2/0.15, pfet_01v8_lvt 4/0.35
-     - 4.45 kOhm at 0.9 V, 978 Ohm at 0.5 V and 1.94 kOhm at 1.3 V (ss, -40 C, 1.62 V)
+     - 6.35 kOhm at 0.9 V (its peak), 813 Ohm at 0.5 V, 1.78 kOhm at 1.3 V
    * - ``switch_tg_ref``
      - nfet_01v8_lvt 4/0.15, pfet_01v8_lvt 8/0.35
-     - 2.06 kOhm at 0.9 V, 457 Ohm at 0.5 V and 925 Ohm at 1.3 V (ss, -40 C, 1.62 V)
+     - 377 Ohm at 0.5 V and 846 Ohm at 1.3 V, the two references
 
-The resistances were read from a DC sweep with 1 mV across each switch, gates at the corner's
-supply, on the kit's models at ss, -40 C and 1.62 V, tt, 27 C and 1.8 V, and ff, 125 C and 1.62 V.
-The ss corner gives the highest value of each. The sizes come from settling. While sampling,
-Cs charges through S1 and S2 with a time constant of at most (4.45 k + 0.69 k) x 0.5 pF = 2.6 ns,
-and a phase holds for about 240 ns, so Cs settles to far below the allowed residual of 0.631 mV
-on a 0.8 V swing, which needs about 7 time constants. During integration the reference switch and
-S4 add at most 1.6 kOhm in series with Cs, a time constant of 0.8 ns, well inside the OTA's own
-settling. Larger switches would inject more charge for no gain in settling.
+The resistances come from ``python3 study/switches/ron.py``, which holds 1 mV across each switch
+with its gates at the corner's supply and prints the resistance from 0.3 V to 1.3 V at ss, -40 C
+and 1.62 V, at tt, 27 C and 1.8 V and at ff, 125 C and 1.62 V. The ss corner gives the highest
+value of each at its working levels. The sizes come from settling. While sampling, Cs charges
+through S1 and S2 with a time constant of at most (6.35 k + 0.56 k) x 0.5 pF = 3.5 ns, and a
+phase holds for about 240 ns, about 70 time constants. Settling to the allowed residual of
+0.631 mV on a 0.8 V swing needs about 7. During integration the reference switch and S4 add at
+most 1.4 kOhm in series with Cs, a time constant of 0.7 ns, well inside the OTA's own settling.
+Larger switches would inject more charge for no gain in settling.
 
 Clocks
 ------
