@@ -4,10 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-VMID = 0.9
-VREFP = 1.3
-VREFN = 0.5
-GAIN = 0.5
+from kelmo.deltasigma import GAIN1, VMID, VREFN, VREFP
+
 PERIOD_NS = 500
 BEGIN = "* Sequence written by benches/sequence.py: begin"
 END = "* Sequence written by benches/sequence.py: end"
@@ -19,7 +17,7 @@ def references(inputs):
     for value in inputs:
         reference = VREFP if output > VMID else VREFN
         chosen.append(reference)
-        output += GAIN * (value - reference)
+        output += GAIN1 * (value - reference)
     return chosen
 
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-GAIN = 0.5
+from .deltasigma import GAIN1
+
 SETTLED_BEFORE_NEXT = 5e-9
 COLUMNS = ("time", "v(out)", "v(vin)", "v(vref)", "v(p1)", "v(p1d)", "v(p2)", "v(p2d)", "v(pd)")
 CONFIG = Path("signoff/ota.toml")
@@ -111,7 +112,7 @@ def clock_steps(data, level):
     before = float(np.interp(starts[0] - SETTLED_BEFORE_NEXT, time, data["v(out)"]))
     inputs = np.interp(nearest(sampled, starts), time, data["v(vin)"])
     references = np.interp(ends, time, data["v(vref)"])
-    return ends, outputs, before, GAIN * (inputs - references)
+    return ends, outputs, before, GAIN1 * (inputs - references)
 
 
 def errors(outputs, before, ideal):

@@ -3,16 +3,29 @@
 import math
 import os
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-VMID = 0.9
+from .deltasigma import VMID
+
 SWEEP = (0.2, 1.6)
 STEP = 0.01
-LEAST_GAIN = 1000.0
 HEADER = ["v-sweep", "v(out)", "vid"]
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "ota.limits.toml"
+
+
+def least_gain(path=LIMITS):
+    """The specification's least open-loop gain (the row dc_gain), in V/V."""
+    rows = [row for row in tomllib.loads(Path(path).read_text()).get("spec", []) if row.get("name") == "dc_gain"]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise SystemExit(f"{path}: no single row dc_gain with a min")
+    return 10 ** (rows[0]["min"] / 20)
+
+
+LEAST_GAIN = least_gain()
 
 # A point whose output lies further than this from its target was out of the servo's reach. The
 # servo's error is the input over its gain of 10, so an input offset over 50 mV also leaves VMID

@@ -182,3 +182,16 @@ def test_post_fails_without_its_folder():
                           text=True, timeout=60)
     print(done.stderr, end="")
     assert done.returncode != 0 and "SIGNOFF_DIR" in done.stderr and not done.stdout
+
+
+def test_least_gain_is_the_specifications(tmp_path):
+    assert swing.least_gain() == pytest.approx(1000.0)
+    other = tmp_path / "limits.toml"
+    other.write_text('[[spec]]\nname = "dc_gain"\nfigure = "loop.gain_db"\nmin = 66\n')
+    assert swing.least_gain(other) == pytest.approx(10 ** 3.3)
+    other.write_text('[[spec]]\nname = "ugb"\nfigure = "loop.ugb_mhz"\nmin = 15\n')
+    with pytest.raises(SystemExit):
+        swing.least_gain(other)
+    other.write_text('[[spec]]\nname = "dc_gain"\nfigure = "loop.gain_db"\nmin = "sixty"\n')
+    with pytest.raises(SystemExit):
+        swing.least_gain(other)
